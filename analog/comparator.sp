@@ -18,6 +18,16 @@
 * switch's VSG stays <= VDDA - 0.6 V (< 3.3 V at VDDA 3.6 V). The pull-down
 * stack has a cascode with its gate at VDD, so the EN-gated device sees at most
 * VDD - VT.
+* Off state: no node floats, no DC path. TAIL, D1, OUT1 and NBV are held at VSS,
+* TC and BC at VDD (NMOS clamps gated by P1, which sits at CTL - VT ~2.3-3.0 V
+* when off and near VSS when on), P2, X5, X2 and PBV at VDD, NA at VSS. Only VA
+* (about BP + VT, held by the tail device) and P1 are set by a device at the
+* edge of conduction. Without the clamps, an op with EN low in a deck with the
+* regulator and two leg arrays fell back to source stepping (tt, ss_hot,
+* ff_cold); with them it does not (tt, ss_cold, ss_hot, ff_cold).
+* Wells: the tail and bias-branch devices sit in a well at VA and their cascodes
+* in their own wells (TC, BC), so no PMOS drain near VSS faces a well at VDDA:
+* 3.6 V at ff_cold when off, and ~3.4 V while VDDA is up and VDD not yet.
 * Sizes: from build/tables (gmid_hv_*_tt.csv, ss_hot.csv) at the currents given
 * beside each device; junction areas written out (diffusion 0.34 um each side,
 * as/ad = w * 0.34u, ps/pd = 2 (w + 0.34u)).
@@ -30,6 +40,8 @@ XMEBP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * CTL pull-up: 1/4 of the 10 uA reference (w/l 1/4 against 2/2), 2.5 uA while on
 XMPU  CTL BP VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * diode: CTL low = VGS ~0.9 V at 2.5 uA, so the switch VSG stays <= VDDA - 0.6 V
+* (open: off, CTL at VDDA puts 3.6 V at ff_cold from its gate and drain to its
+* bulk, over the 3.3 V rating; benches/comp.sp prints it as h15)
 XMND  CTL CTL P1 VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascode, gate at VDD: keeps the EN device's drain below VDD - VT when off
 XMNC  P1 VDD P2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -39,12 +51,16 @@ XMSW  VA CTL VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * ---- first stage: hv PMOS pair into an hv NMOS mirror ----
 * tail: 2 x the 10 uA reference (w 4u l 2u) = 20 uA, 10 uA per side
-XMT   TC   BP VA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT   TC   BP VA VA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* well at VA: VDDA while on, so the same device as with the well at VDDA; off,
+* VA sits ~BP + VT, so the drain TC (VDD, or ~0.2 V with VDD absent) stays < 3 V
+* from the well
 * tail cascode, gate at VDD: TC sits at VDD + VSG (~2 V), so neither device sees
 * more than ~1.7 V even while VA steps to VDDA at turn-on with TAIL still low
 * (without it: 3.3 V across the tail at ff_cold); it leaves >= 0.4 V of VSD over
-* the tail node (<= 1.45 V at Vin 0.45 V, ss_cold)
-XMTC  TAIL VDD TC VDDA sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the tail node (<= 1.45 V at Vin 0.45 V, ss_cold); own well at TC: its drain
+* TAIL is clamped to VSS when off, 3.6 V below a well at VDDA
+XMTC  TAIL VDD TC TC sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pair: 10 uA in w 20u l 1u = 0.5 uA/um, VSG ~0.82 V, gm/ID ~9.5 (gmid_hv_pmos_tt,
 * l 1): the tail sits at Vin + 0.82 V, which leaves the pair ~0.3 V of VSD over
 * the mirror's VGS at Vin 0.2 V. Bulk tied to the tail (own well): no body effect,
@@ -66,10 +82,10 @@ XM5   X5   OUT1 VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7
 XM5C  X2   VDD  X5  VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * load bias: 10 uA from VA (w 2u l 2u at BP) into an hv NMOS diode, mirrored 1:1
 * into an lv PMOS diode on VDD
-XMBV  BC   BP   VA  VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBV  BC   BP   VA  VA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode with its gate at VDD, as for the tail (3.5 V across XMBV at ff_cold
-* turn-on without it)
-XMBC  NBV  VDD  BC  VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* turn-on without it); wells as for the tail pair XMT/XMTC (NBV is at VSS when off)
+XMBC  NBV  VDD  BC  BC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBV NBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMNBM PBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMPBV PBV  PBV  VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -82,9 +98,31 @@ XCX2  X2 VSS cparasitic c=2f
 * ---- off-state clamps (no DC current when EN is low) ----
 * OUT1 to VSS: the common-source device is off
 XMOF  OUT1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* D1 to VSS: the same device as on OUT1, so the mirror's two nodes stay loaded alike
+XMDF  D1   ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TAIL to VSS: the pair is off (gates at 0.2-0.45 V, source at 0)
+XMTF  TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NBV to VSS: the load-bias mirror is off
+XMBF  NBV  ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TC and BC to VDD: an NMOS with its gate at P1 (CTL - VT, 2.4-3.0 V when off),
+* so off it passes VDD and on (P1 near VSS, source at VDD) it is cut; an EN-gated
+* device cannot do it (VDD on its gate, TC ~2 V). Each cascode is then off at VSG 0.
+XMTCF TC   P1  VDD VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBCF BC   P1  VDD VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* P1 to VSS, ~50 fF of hv NMOS gate: without it P1, which no device discharges
+* when off, followed the clamps' gate charge to 3.87 V as VDD ramped after VDDA
+* (ff_cold); with it 2.97 V. A MOS capacitor, not a cmim: the cmim's 55 mohm
+* series resistor to its own node made the op fall back to source stepping.
+XMCP1 VSS  P1  VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* P2 and X5 to VDD (each below a cascode with its gate at VDD: at VDD it is off);
+* lv PMOS, both nodes stay <= VDD in every state
+XMP2P P2   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX5P X5   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * PBV and X2 to VDD: load off, the inverter input is a clean 1
 XMPBE PBV  EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMXP  X2   EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NA (between the NAND's two NMOS, both off) to VSS
+XMNAF NA   ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- lv output: X2 low = INP above INN; X3 = !X2; OUT = X3 & EN ----
 XMI1N X3 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

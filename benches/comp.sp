@@ -128,7 +128,9 @@ Bh11 sh11 0 V='v(xc1.bc)-v(xc1.nbv)'
 Bh12 sh12 0 V='v(xc2.p1)-v(xc2.p2)'
 Bh13 sh13 0 V='v(xc1.p1)-v(vdd1)'
 * hv devices with the largest spans: switch VSG, CTL pull-up VSD, tail VSD,
-* bias-branch VSD, cascode VDS, EN device VDS, pair VSD, mirror VDS
+* bias-branch VSD, cascode VDS, EN device VDS, pair VSD, mirror VDS; P1 and CTL
+* to VSS (the bulk of the hv NMOS on them: the cascode XMNC and the off-state
+* clamps' gates on P1, the diode XMND on CTL, which is at VDDA while off)
 .meas tran h1 max v(sh1)
 .meas tran h2 max v(sh2)
 .meas tran h3 max v(sh3)
@@ -142,7 +144,9 @@ Bh13 sh13 0 V='v(xc1.p1)-v(vdd1)'
 .meas tran h11 max v(sh11)
 .meas tran h12 max v(sh12)
 .meas tran h13 max v(sh13)
-.meas tran vhv_max param='max(max(max(max(h1,h2),max(h3,h4)),max(max(h5,h6),max(h7,h8))),max(max(h9,h10),max(h11,max(h12,h13))))'
+.meas tran h14 max v(xc1.p1)
+.meas tran h15 max v(xc1.ctl)
+.meas tran vhv_max param='max(max(max(max(h1,h2),max(h3,h4)),max(max(h5,h6),max(h7,h8))),max(max(max(h9,h10),max(h11,max(h12,h13))),max(h14,h15)))'
 
 * (the noise run comes first and the deck quits after the transient: ngspice
 * re-evaluates .meas after each analysis in a .control block)
@@ -162,7 +166,7 @@ delete all
 save v(out1) v(out2) v(inp1) v(inp2) v(en) i(VDDA1) i(VDD1) i(VDDA2) i(VDD2)
 save v(xc1.x2) v(xc1.x3) v(xc1.y) v(xc1.enb) v(xc1.pbv)
 save v(xc2.x2) v(xc2.x3) v(xc2.y) v(xc2.enb) v(xc2.pbv)
-save v(xc1.p2) v(xc1.out1) v(sh1) v(sh2) v(sh3) v(sh4) v(sh6) v(sh8) v(sh9) v(sh10) v(sh11) v(sh12) v(sh13)
+save v(xc1.p2) v(xc1.p1) v(xc1.ctl) v(xc1.out1) v(sh1) v(sh2) v(sh3) v(sh4) v(sh6) v(sh8) v(sh9) v(sh10) v(sh11) v(sh12) v(sh13)
 tran 0.5n 30u 0 5n
 quit
 .endc
