@@ -9,13 +9,24 @@ SIGNOFF ?= signoff
 CONFIG := signoff/heltra.toml
 BLOCK_BENCHES := loop reg leg comp
 
-.PHONY: all main tables stimuli unit signoff test clean
+.PHONY: all main tables stimuli ratings logic logic-test unit signoff test clean
 
 all: main
 
 main:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 	@echo "top (the whole circuit) is not built yet: see signoff/pending"
+
+# the calibration logic: the d_cosim image the cal and top benches load
+LOGIC_RTL := rtl/heltra_cal.sv rtl/heltra_ctrl.sv rtl/heltra_logic.sv
+logic: build/logic/heltra_logic.vvp
+build/logic/heltra_logic.vvp: $(LOGIC_RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ -s heltra_logic $(LOGIC_RTL)
+
+# the logic's self-checking Icarus test
+logic-test:
+	tests/logic/run_logic.sh
 
 # gm/ID and delay tables from the kit (build/tables/, not committed)
 tables:
@@ -26,13 +37,19 @@ stimuli:
 	$(PYTHON) tools/prbs.py
 	git diff --exit-code -- benches/din_5g.inc benches/din_8g.inc
 
+# regenerate the device-rating checks of the start-up decks (benches/ratings_*.inc)
+# from the schematics and check that the committed ones are current
+ratings:
+	$(PYTHON) tools/ratings.py
+	git diff --exit-code -- benches/ratings_save.inc benches/ratings_check.inc
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: tables stimuli unit signoff
+test: tables stimuli ratings logic logic-test unit signoff
 	@echo "---- signoff/pending (what is not met or not built) ----"
 	@cat signoff/pending
 
