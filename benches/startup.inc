@@ -7,7 +7,7 @@ set num_threads=1
 shell test -r $ROOT/build/logic/heltra_logic.vvp || echo "Error: $ROOT/build/logic/heltra_logic.vvp is missing (make logic builds it)"
 shell ln -sf $ROOT/build/logic/heltra_logic.vvp heltra_logic.vvp
 save caldone calerr vdrv txp txn
-tran 1n $&t_stop 0 5n
+tran 1n $&t_stop 0 20n
 let n = length(time) - 1
 let cd = 0
 let ce = 0

@@ -1,11 +1,19 @@
-Heltra start-up: VDD first, RST_N released, VDDA late
-* heltra_tx with its calibration logic, from every supply at 0 V (the other
-* cases are in benches/startup.sp): VDD ramps over 5 us from 1 us and RST_N is
-* released at 8 us, with VDDA still at 0 V; VDDA ramps over 5 us from 12 us. The
-* comparator is unpowered at the first readiness try, so the logic must wait and
-* retry (a try every 256 CAL_CLK cycles) and calibrate once the rails are up
-* (DR6), raising no CAL_ERR. Figures as in benches/startup.sp.
-.param t_vdd=1u tr_vdd=5u t_vdda=12u tr_vdda=5u vdda0=0 t_rst=8u t_txen=8u
+Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
+* heltra_tx with its calibration logic, from every supply at 0 V (the VDDA-first
+* order is benches/startup.sp). VDD ramps over 5 us from 1 us. VDDA ramps to
+* 1.8 V over 5 us from 1 us and holds there, the level a slow (1 ms) VDDA ramp
+* has reached when the serializer releases RST_N at 8 us: the comparator already
+* works (it needs ~1.5 V) but the pass gate is limited, so VDRV is well below
+* 0.87 V. The 12 us search would end before a slow ramp moved VDDA by 50 mV, so
+* holding the level through the first readiness try stands for the slow ramp.
+* The readiness decision VDRV/2 against 0.48 VREF must fail and the search wait
+* (a try every 256 CAL_CLK cycles, ~27 us); VDDA then rises to its corner value
+* over 5 us from 22 us, and the next try must calibrate with the rail up, with
+* no CAL_ERR. (An unpowered comparator at release, the other late-VDDA case, is the
+* logic bench's stuck comparator.) Figures as in benches/startup.sp, plus
+* vdrv_hold_v, the rail while VDDA holds at 1.8 V.
+.param vdd0=0 t_vdd=1u tr_vdd=5u vdda0=0 t_vdda=1u tr_vdda=5u vdda1=1.8 t_vdda2=22u tr_vdda2=5u
+.param t_clk=7.5u t_rst=8u t_txen=8u
 .param t_stop=52u
 .include tx_bench.inc
 * DIN held low (the serializer idles)
@@ -13,4 +21,8 @@ VDINSRC dinsrc 0 {vdd}
 .csparam t_stop={t_stop} t_rst={t_rst}
 .include ratings_save.inc
 .include startup.inc
+.control
+meas tran vdrv_hold avg v(vdrv) from=12u to=21u
+echo "vdrv_hold_v = $&vdrv_hold"
+.endc
 .include ratings_check.inc

@@ -10,7 +10,8 @@ Heltra whole circuit: reset, calibration, then PRBS7 at 5 Gb/s into 100 ohm and 
 * Supplies are up from the start (the operating point); RST_N is released at
 * 1 us, TX_EN rises at 2 us and acts once CAL_DONE is high; the data start at
 * 16 us (benches/din_5g.inc, made by tools/prbs.py).
-.param t_vdd=0 tr_vdd=1p t_vdda=0 tr_vdda=1p vdda0={vdda} t_rst=1u t_txen=2u
+.param vdd0={vdd} t_vdd=1p tr_vdd=1p vdda0={vdda} t_vdda=1p tr_vdda=1p vdda1={vdda} t_vdda2=3p tr_vdda2=1p
+.param t_clk=50n t_rst=1u t_txen=2u
 .include tx_bench.inc
 .include din_5g.inc
 .csparam ui={ui} tdata={tdata} nwarm={nwarm} nprbs={nprbs} ntail={ntail} tstop={tstop}
@@ -22,7 +23,7 @@ shell ln -sf $ROOT/build/logic/heltra_logic.vvp heltra_logic.vvp
 save txp txn vdrv caldone calerr vdd vdda i(VDD) i(VDDA)
 + xtx.code_p0 xtx.code_p1 xtx.code_p2 xtx.code_p3 xtx.code_p4
 + xtx.code_n0 xtx.code_n1 xtx.code_n2 xtx.code_n3 xtx.code_n4
-tran 1p $&tstop 0 2n
+tran 10p $&tstop 0 10n
 * power of the IP: both of its supplies
 let ptot = -(v(vdd)*i(VDD) + v(vdda)*i(VDDA))
 let tend = tstop - 2*ntail*ui

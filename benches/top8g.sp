@@ -166,7 +166,7 @@ foreach k 1 2 3 4 5
   alter VENN$k dc = $&sn
 end
 alter VDSH dc = 0
-tran 1p $&tstop
+tran 1p $&tstop 0 20p
 let ptot = -(v(vdd)*i(VDD) + v(vdda)*i(VDDA))
 set wr_singlescale
 set wr_vecnames

@@ -1,9 +1,14 @@
 * The bench around heltra_tx, shared by the whole-circuit decks (top, startup):
 * the including deck sets the parameters below and defines the DIN source
 * VDINSRC on node dinsrc (inverted: an inverter follows).
-*   t_vdd, tr_vdd     VDD ramp start and duration (0 and 1p: up from the start)
-*   t_vdda, tr_vdda   VDDA ramp start and duration
-*   vdda0             VDDA before its ramp (0, or a level a slow ramp has reached)
+*   vdd0, t_vdd, tr_vdd   VDD from vdd0, ramp start and duration (up from the
+*                         start: vdd0 = {vdd}, a ramp of 1 ps at 1 ps)
+*   vdda0, t_vdda, tr_vdda, vdda1, t_vdda2, tr_vdda2
+*                         VDDA from vdda0, a first ramp to vdda1, a hold, then a
+*                         second ramp to {vdda} (a slow ramp's level held while
+*                         the logic tries to calibrate, then the rest)
+*   t_clk             first CAL_CLK edge (the clock may start any time before RST_N
+*                     is released; a late start saves simulation time)
 *   t_rst             RST_N release
 *   t_txen            TX_EN rise (the logic lets the outputs on only once CAL_DONE is high)
 *
@@ -26,9 +31,9 @@
 .model heltra_logic d_cosim simulation="ivlng" sim_args=["heltra_logic.vvp"] delay=200p
 
 * ---- supplies ----
-VDD  vdd  0 pwl(0 0 {t_vdd} 0 {t_vdd+tr_vdd} {vdd})
-VDDA vdda 0 pwl(0 {vdda0} {t_vdda} {vdda0} {t_vdda+tr_vdda} {vdda})
-VDDB vddb 0 pwl(0 0 {t_vdd} 0 {t_vdd+tr_vdd} {vdd})
+VDD  vdd  0 pwl(0 {vdd0} {t_vdd} {vdd0} {t_vdd+tr_vdd} {vdd})
+VDDA vdda 0 pwl(0 {vdda0} {t_vdda} {vdda0} {t_vdda+tr_vdda} {vdda1} {t_vdda2} {vdda1} {t_vdda2+tr_vdda2} {vdda})
+VDDB vddb 0 pwl(0 {vdd0} {t_vdd} {vdd0} {t_vdd+tr_vdd} {vdd})
 
 * ---- references ----
 VR   vr 0 0.87
@@ -49,7 +54,7 @@ CPN  txn 0 0.5p
 XDN din dinsrc 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 XDP din dinsrc vddb vddb sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * CAL_CLK 10 MHz, RST_N and TX_EN: inverted sources (high = the pin low)
-VCKS cks 0 pulse({vdd} 0 50n 100p 100p 50n 100n)
+VCKS cks 0 pulse({vdd} 0 {t_clk} 100p 100p 50n 100n)
 VRSS rss 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst+100p} 0)
 VTES tes 0 pwl(0 {vdd} {t_txen} {vdd} {t_txen+100p} 0)
 XCKN calclk cks 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

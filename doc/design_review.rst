@@ -1,21 +1,101 @@
-# Design review table
+Heltra design review table
+==========================
 
 One row per finding of the design review of the plan ("Design review of the Heltra
 plan", DR1-DR9) and per case of the second review of the plan (R2-1, R2-2): the
-failing case, the fix as built, and the test or run that covers it. "Not built yet"
-names the part that will cover it. Nothing here has been covered by a run unless the
-row says which.
+failing case, its severity, the fix as built, and the test or run that covers it.
+"Not built yet" names the part that will cover it. A row says "covered" only where
+the named run was made; the runs are those listed in the README's results table.
 
-| finding | failing case | fix as built | covered by |
-|---|---|---|---|
-| DR1 search floors, pull-up inherits the error | a SAR that floors lands one code low, and step 2 doubles it | quarter-leg SAR with straight and swapped runs averaged plus half an LSB; replica copies with half- and quarter-weight legs (analog/replica.sp, first cut) | not built yet: the logic bench with fractional targets; cal_code at every corner (cal bench) |
-| DR2 opposite slopes in the two steps | step 2 decides backwards and runs to a rail | step 1 INP = V(RREF), INN = VDRV/4; step 2 INP = VDRV/2, INN = M; OUT high adds legs (replica input select) | not built yet: the logic bench's replica model; cal bench codes |
-| DR3 two cycles per comparison | each decision is the previous trial's | 4 CAL_CLK cycles per comparison | not built yet: the logic bench with an analog comparator delay |
-| DR4 pass-gate overstress with VDRV low | VGS/VGD ~3.4 V when VDDA comes first | pass device L >= 0.6 um, three-diode gate clamp to VDRV (analog/regulator.sp) | benches/reg.sp prints the largest hv voltage in both rail orders: 3.245 V at tt (signoff sim, schematic); the startup bench at every corner is not built yet |
-| DR5 comparator hand-off breaks ratings | lv gate sees VDDA | PMOS pair into NMOS mirror, hv NMOS common-source hand-off with an lv PMOS load on VDD (analog/comparator.sp) | benches/comp.sp at tt; the startup and cal benches at ff_cold: not built yet |
-| DR6 late VDDA locks calibration at a range end | unpowered comparator, codes 16 or 47 | readiness check, retries, CAL_ERR after 64 tries or at a range end | not built yet: startup bench late-VDDA case; logic bench stuck comparator |
-| DR7 taps and comparator residual | pull-up error ~1 leg at 8 seeds | divider and averager units 6 x 75 um; comparator residual budget 0.3 mV | not built yet: the mismatch rows of the cal bench |
-| DR8 PSRR, Cgd against C_C | 28.6 dB at 1 MHz | inversion coefficient ~2-3 pass device, C_C >= 4 Cgd | benches/reg.sp: 45.7 dB regulator alone at tt; the psrr row's bench is not built yet; loop.pm_deg met at all four corners (62.1 deg worst, ss_cold) |
-| DR9 simulation time does not close | 23-29 min of CI before the flow | only cal and top run the logic; faults on short benches | not redone yet: top has not run |
-| R2-1 readiness passes with VDRV far low (slow VDDA ramp) | RST_N released at VDDA ~1.8 V, VDRV ~0.65 V: pull-up calibrated with weak gate drive to ~40 ohm | planned: a second readiness decision, VDRV/2 against 0.48 VREF from an rhigh divider switched on only while calibrating, so the search starts once VDRV > 0.96 VREF; a slow 1 ms VDDA ramp in the startup bench | not built yet (pending: readiness_vref, startup) |
-| R2-2 pull-down drifts out of 45-55 ohm after one calibration | switch ~25% of the leg: calibrated at 0 C 1.32 V, ~57 ohm at 85 C 1.08 V | switch share cut to ~6% (pull-down) and ~12% (pull-up) of the leg (analog/leg_pd.sp, leg_pu.sp); benches/leg.sp measures the held-code drift: 3.5% pull-down, 1.4% pull-up at tt (signoff sim, schematic) | the project row drift_z (codes found at 0 C 1.32 V, measured at 85 C 1.08 V, and the reverse): not built yet (pending: drift) |
+Severity: *high* breaks a binding row of the specification or a device rating;
+*medium* costs margin on a binding row or a budget; *low* costs time or clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 30 31
+
+   * - finding
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - DR1 the search floors; the pull-up inherits the error
+     - a SAR that floors lands one code low, and step 2 doubles it (cal_code 2)
+     - high
+     - 7-bit SAR over quarter legs, straight and swapped runs averaged plus half an
+       LSB (rtl/heltra_cal.sv); replica copies with half- and quarter-weight legs
+       (analog/replica.sp); PD_B keeps the quarter-leg value
+     - logic bench (tests/logic/tb_heltra_cal.sv): fractional targets 20.3, 34.95,
+       44.6 legs in both steps, 0 failures; cal_code at every corner: the cal bench
+   * - DR2 the two steps have opposite slopes
+     - step 2 decides backwards and runs to a rail (36 or 106 ohm)
+     - high
+     - step 1 INP = V(RREF), INN = VDRV/4; step 2 INP = VDRV/2, INN = M; OUT high
+       adds legs in both (replica input select, logic)
+     - logic bench with opposite slopes in its replica model; top bench at tt
+       calibrates and sends PRBS7 with no bit error
+   * - DR3 two clock cycles per comparison
+     - each decision is the previous trial's; code 18 lands on 24 or 15
+     - high
+     - 4 CAL_CLK cycles per comparison behind a two-flop synchroniser
+     - logic bench with a 150 ns comparator delay: all 352 decisions used their own
+       trial; a 2-cycle copy of the logic got 44 of 44 wrong
+   * - DR4 pass-gate overstress while VDRV is low
+     - VDDA first: VGS and VGD of the pass device ~3.4 V
+     - high
+     - pass device at L = 0.6 um; gate clamp of three diode-connected hv NMOS to
+       VDRV (analog/regulator.sp)
+     - startup bench (VDDA first) prints the largest voltage across two terminals
+       of every sg13_hv device, its largest VGS and VDS (benches/ratings_check.inc,
+       generated from the schematics)
+   * - DR5 comparator hand-off breaks ratings
+     - ff_cold: an lv gate sees VDDA; an hv gain device sees VDS 3.6 V
+     - high
+     - PMOS pair into an NMOS mirror, hv NMOS common-source hand-off with an lv
+       PMOS load on VDD; off-state clamps; own wells for the tail and bias cascodes
+       (analog/comparator.sp)
+     - startup benches print the largest lv gate voltage in the comparator; comp
+       bench. Open: XMND (the power-down switch's gate diode) sees 3.6 V from gate
+       and drain to bulk at ff_cold with the comparator off (signoff/pending)
+   * - DR6 a late auxiliary rail locks calibration at a range end
+     - unpowered comparator: CAL_DONE latches count 16 or 47
+     - high
+     - readiness check first (two decisions, straight and swapped), retried every
+       256 CAL_CLK cycles; CAL_ERR after 64 tries or when any search ends at a
+       range end
+     - logic bench: stuck comparator (CAL_ERR after 1.716 ms, no CAL_DONE), late
+       comparator (lands after 37 tries); startup_late bench (RST_N released with
+       VDDA low)
+   * - DR7 reference taps and comparator residual exceed the budget
+     - 8 seeds at tt: the pull-up's error reaches ~1 leg
+     - medium
+     - divider and averager units 6 x 75 um rppd; comparator residual budget 0.3 mV
+     - the mismatch rows of the cal bench (8 seeds)
+   * - DR8 PSRR: the pass device's Cgd rivals C_C
+     - 28.6 dB at 1 MHz
+     - high
+     - pass device at inversion coefficient ~2-3 (W 3 mm, L 0.6 um); C_C 6.1 pF
+     - psrr bench at every corner (row psrr); loop bench (row phase_margin)
+   * - DR9 the simulation-time budget does not close
+     - 23-29 min of CI before the flow
+     - low
+     - only cal and top run the logic; top8g and psrr find codes by DC search;
+       whole-circuit transients at reltol 1e-3; the bench clock starts just before
+       RST_N is released in the start-up benches
+     - README: CI wall time and each bench's run time
+   * - R2-1 readiness passes while VDRV is far below 0.87 V
+     - slow VDDA ramp, RST_N released at VDDA 1.8 V: VDRV ~0.65 V, the pull-up is
+       calibrated with weak gate drive to ~40 ohm
+     - high
+     - a second readiness decision, VDRV/2 against 0.48 VREF from an rhigh divider
+       switched on only while calibrating (analog/replica.sp, SEL 01), required by
+       the logic before the search
+     - startup_late bench: VDDA held at 1.8 V at RST_N release, then its corner
+       value; logic bench: a 1 ms VDRV ramp calibrates after 36 tries
+   * - R2-2 the pull-down drifts out of 45-55 ohm after one calibration
+     - switch ~25% of the leg: calibrated at 0 C 1.32 V, ~57 ohm at 85 C 1.08 V
+     - high
+     - switch share cut to ~5% (pull-down) and ~12% (pull-up) of the leg
+       (analog/leg_pd.sp, leg_pu.sp)
+     - drift bench, project rows drift_z_up and drift_z_dn at every corner (codes
+       found at 0 C 1.32 V and held at 85 C 1.08 V, and the reverse)
