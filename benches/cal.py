@@ -1,20 +1,38 @@
 #!/usr/bin/env python3
 """cal: calibration on transistors, then every code of each main array swept in DC.
 
-A command bench. It writes one ngspice deck in $SIGNOFF_DIR from the sign-off header
-(models, corner, seed) and netlist (the leaf cells) and benches/cal_body.sp (the
-bench: tx_analog, the calibration logic in d_cosim, the bench sources), and runs it
-once, so that one mismatch sample holds for the calibration and the sweeps alike:
-  1. a transient from RST_N release until the logic reports CAL_DONE; the deck writes
-     the codes, CAL_DONE and CAL_ERR to cal.out;
-  2. with the main enables driven from bench DC sources, every code 0..31 of the
-     pull-ups and of the pull-downs, the other array held at its calibrated code, in
-     both static data states into 100 ohm; the deck writes each array's V/I at the
-     driven level to cal.out ("sweep ARRAY CODE OHM").
-Then, for each of the four main arrays (up_p, up_n, dn_p, dn_n): the best code is the
-one whose V/I is nearest 50 ohm; code_error = |calibrated - best|; z at the calibrated
-code; legs = 16 + code; swing = differential level of state 1 minus state 0 at the
-calibrated codes. Prints name = value lines; exits non-zero on any failure.
+A command bench (one run per corner and per mismatch sample). It writes two ngspice
+decks in $SIGNOFF_DIR, each from the sign-off header (models, corner, seed), the
+netlist (the leaf cells), the parent cells (analog/heltra_io, leg_array, replica,
+regulator, tx_analog, their .include lines dropped: the leaves come from the
+netlist), benches/cal_circuit.sp (the bench) and a control file:
+  1. cal_tran.sp: a transient from RST_N low until one cycle after the logic
+     (Icarus in d_cosim) reports CAL_DONE; tx_analog without its output path
+     (splitter, predrivers, main arrays: off during the calibration, and twice
+     the transient's cost); it writes the codes, CAL_DONE and CAL_ERR to
+     cal_tran.out;
+  2. cal_dc.sp: tx_analog whole, its output path moved to the end of the
+     subcircuit, benches/cal_outputs.sp (termination, data and enable drivers)
+     after the bench, and the logic's 44 outputs held at 0 by d_pulldown
+     (d_cosim runs once a ngspice run, so the sweeps can't follow the transient
+     in one run); one DC transfer curve through every code 0..31 of each main
+     array, the other kind at its calibrated code, in both data states into
+     100 ohm; it writes "sweep ARRAY CODE OHM" lines and the differential levels
+     at the calibrated codes to cal_dc.out.
+The sweep deck holds every device of the calibration deck in the same order
+before its own, and the kit draws mismatch instance by instance, so one seed
+gives both runs the same sample of what they share; each run writes the rail
+and two divider taps with every main leg off (id_vdrv, id_h2, id_q1), and they
+must agree within SAME_V, or the run fails.
+Both decks carry .option rshunt=1e12 (RSHUNT below).
+Then for each main array (up_p, up_n, dn_p, dn_n): the best code is the one whose
+V/I is nearest 50 ohm; code_error = |calibrated - best|; z at the calibrated code;
+legs = 16 + code; swing = diff_hi - diff_lo. Prints "name = value" lines.
+Exits non-zero when a simulation fails, when a line is missing or garbled, when
+CAL_DONE never rose, when the two runs are not one sample, or when CAL_ERR is
+high (the logic's own verdict that its codes are not to be used: the run fails;
+its figures are still printed).
+Given FILE_TRAN FILE_DC it reads two such files instead of simulating.
 """
 
 import math
@@ -28,6 +46,19 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ARRAYS = ("up_p", "up_n", "dn_p", "dn_n")
 TARGET = 50.0
 CODES = range(32)
+PARENTS = ("heltra_io", "leg_array", "replica", "regulator", "tx_analog")
+# tx_analog's output path: left out of the calibration run, last in the sweep run
+OUTPUT_PATH = ("XSPL", "XPREP", "XPREN", "XARRP", "XARRN", "XCWP", "XCWN", "XCPP", "XCPN")
+SAME_V = 20e-6    # two runs of one sample: the same rail and taps within 20 uV
+TSTOP = "30u"     # the transient stops one cycle after CAL_DONE (~13.6 us at tt), else here
+# 1 Tohm from every node to ground: the replica's readiness divider (rhigh, switched
+# off at both ends while the comparator is off) floats, and at ss_cold no operating
+# point was found without it (gmin and source stepping and the transient op failed)
+RSHUNT = ".option rshunt=1e12\n"
+TRAN_NEEDS = ("cal_done", "cal_err", "code_p", "code_n", "id_vdrv", "id_h2", "id_q1")
+DC_NEEDS = ("diff_hi", "diff_lo", "id_vdrv", "id_h2", "id_q1")
+TROUBLE = re.compile(r"^\s*(Error|error:|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|"
+                     r"no convergence|already run|Unable to open|mismatched XSPICE", re.M)
 
 
 class BadInput(Exception):
@@ -35,7 +66,7 @@ class BadInput(Exception):
 
 
 def parse(text):
-    """cal.out -> (facts, sweeps): facts {name: float}, sweeps {array: {code: ohm}}."""
+    """An output file -> (facts, sweeps): facts {name: float}, sweeps {array: {code: ohm}}."""
     facts, sweeps = {}, {name: {} for name in ARRAYS}
     for number, line in enumerate(text.split("\n"), 1):
         words = line.split()
@@ -43,13 +74,16 @@ def parse(text):
             continue
         try:
             if words[0] == "sweep" and len(words) == 4 and words[1] in sweeps:
-                sweeps[words[1]][int(words[2])] = float(words[3])
-            elif len(words) == 2 and re.fullmatch(r"[a-z_]+", words[0]):
+                code = int(words[2])
+                if code in sweeps[words[1]]:
+                    raise ValueError
+                sweeps[words[1]][code] = float(words[3])
+            elif len(words) == 2 and re.fullmatch(r"[a-z][a-z0-9_]*", words[0]) and words[0] not in facts:
                 facts[words[0]] = float(words[1])
             else:
                 raise ValueError
         except ValueError:
-            raise BadInput(f"cal.out line {number} is not understood: {line!r}") from None
+            raise BadInput(f"line {number} is not understood or repeated: {line!r}") from None
     return facts, sweeps
 
 
@@ -64,16 +98,31 @@ def best_code(table):
     return min(CODES, key=lambda code: (abs(table[code] - TARGET), code))
 
 
-def figures(facts, sweeps):
-    for need in ("cal_done", "cal_err", "code_p", "code_n", "diff_hi", "diff_lo"):
-        if need not in facts:
-            raise BadInput(f"cal.out has no {need}")
-    if facts["cal_done"] < 0.5:
+def same_sample(tran, dc):
+    """Largest difference (V) of the rail and taps between the two runs; fails above SAME_V."""
+    worst = max(abs(tran[name] - dc[name]) for name in ("id_vdrv", "id_h2", "id_q1"))
+    if not worst <= SAME_V:
+        raise BadInput(f"the two runs are not one mismatch sample: rail or tap differs by {worst * 1e6:.1f} uV")
+    return worst
+
+
+def figures(tran, dc, sweeps):
+    """Facts of both runs and the sweeps -> {figure: [values]}."""
+    for need in TRAN_NEEDS:
+        if need not in tran:
+            raise BadInput(f"the calibration run wrote no {need}")
+    for need in DC_NEEDS:
+        if need not in dc:
+            raise BadInput(f"the sweep run wrote no {need}")
+    if tran["cal_done"] < 0.5:
         raise BadInput("the calibration never raised CAL_DONE")
-    codes = {"up": int(round(facts["code_p"])), "dn": int(round(facts["code_n"]))}
+    codes = {"up": tran["code_p"], "dn": tran["code_n"]}
     if any(c not in CODES for c in codes.values()):
         raise BadInput(f"calibrated codes out of range: {codes}")
-    out = {"cal_err": [facts["cal_err"]], "code_p": [codes["up"]], "code_n": [codes["dn"]],
+    codes = {kind: int(c) for kind, c in codes.items()}
+    worst = same_sample(tran, dc)
+    out = {"cal_done": [tran["cal_done"]], "cal_err": [tran["cal_err"]],
+           "code_p": [codes["up"]], "code_n": [codes["dn"]],
            "z_up_ohm": [], "z_dn_ohm": [], "code_error": [], "legs": [], "best_code": []}
     for array in ARRAYS:
         kind = array[:2]
@@ -84,14 +133,99 @@ def figures(facts, sweeps):
         out["code_error"].append(abs(code - best))
         out["legs"].append(16 + code)
         out["best_code"].append(best)
-    out["swing_vppd"] = [facts["diff_hi"] - facts["diff_lo"]]
+    out["swing_vppd"] = [dc["diff_hi"] - dc["diff_lo"]]
+    out["same_sample_uv"] = [worst * 1e6]
     return out
 
 
+def parents():
+    """The parent cells, in order, without their .include lines (the leaves are in the netlist)."""
+    text = []
+    for name in PARENTS:
+        lines = (ROOT / "analog" / f"{name}.sp").read_text().split("\n")
+        text += [line for line in lines if not line.lower().startswith(".include")]
+    return "\n".join(text) + "\n"
+
+
+def output_path(text, keep):
+    """tx_analog's output-path instances moved to the end of its subcircuit (keep) or left out."""
+    lines = text.split("\n")
+    start = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt tx_analog ")]
+    end = [i for i, line in enumerate(lines) if line.lower().startswith(".ends tx_analog")]
+    if len(start) != 1 or len(end) != 1:
+        raise BadInput("the parents should hold one tx_analog subcircuit")
+    body, moved, i = [], {}, start[0] + 1
+    while i < end[0]:
+        j = i + 1
+        while j < end[0] and lines[j].startswith("+"):
+            j += 1
+        name = lines[i].split()[0] if lines[i].split() else ""
+        if name in OUTPUT_PATH and name not in moved:
+            moved[name] = lines[i:j]
+        else:
+            body += lines[i:j]
+        i = j
+    missing = [name for name in OUTPUT_PATH if name not in moved]
+    if missing:
+        raise BadInput(f"tx_analog lacks the output-path instances {missing}")
+    tail = [line for name in OUTPUT_PATH for line in moved[name]] if keep else []
+    return "\n".join(lines[:start[0] + 1] + body + tail + lines[end[0]:])
+
+
+def hold_logic(text):
+    """Replace the d_cosim instance ALOGIC by one d_pulldown per output bit."""
+    lines = text.split("\n")
+    starts = [i for i, line in enumerate(lines) if line.split()[:1] == ["ALOGIC"]]
+    if len(starts) != 1:
+        raise BadInput(f"heltra_io should hold one ALOGIC instance, found {len(starts)}")
+    end = starts[0] + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    instance = " ".join(line.lstrip("+") for line in lines[starts[0]:end])
+    vectors = re.findall(r"\[([^\]]*)\]", instance)
+    if len(vectors) != 2 or len(vectors[1].split()) != 44:
+        raise BadInput("the ALOGIC instance is not [4 inputs] [44 outputs] as expected")
+    hold = [f"AHOLD_{node} {node} heltra_hold" for node in vectors[1].split()]
+    return "\n".join(lines[:starts[0]] + hold + lines[end:])
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}_run.sp"
+    deck.write_text(text)
+    out = folder / f"{name}.out"
+    out.unlink(missing_ok=True)
+    with open(folder / f"{name}_run.log", "w") as log_file:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                              stderr=subprocess.STDOUT, timeout=3600)
+    log = (folder / f"{name}_run.log").read_text(errors="replace")
+    trouble = TROUBLE.findall(log)
+    if done.returncode != 0 or trouble:
+        first = [line for line in log.split("\n") if TROUBLE.search(line)][:3]
+        raise BadInput(f"ngspice {name} failed (exit {done.returncode}): {first}; see {name}_run.log")
+    if not out.exists():
+        raise BadInput(f"the {name} deck wrote no {out.name}")
+    return out.read_text()
+
+
+def decks(header, netlist):
+    """(calibration deck, sweep deck with {code_p} {code_n} to fill) as text."""
+    cells = parents()
+    circuit = (ROOT / "benches" / "cal_circuit.sp").read_text()
+    outputs = (ROOT / "benches" / "cal_outputs.sp").read_text()
+
+    def deck(title, cells, lines, control):
+        return (f"* cal: {title}\n" + header + RSHUNT + netlist + cells + circuit + lines
+                + (ROOT / "benches" / control).read_text() + ".end\n")
+    tran = deck("calibration", output_path(cells, keep=False), f".csparam tstop={TSTOP}\n", "cal_tran.sp")
+    dc = deck("code sweeps", hold_logic(output_path(cells, keep=True)),
+              outputs + ".model heltra_hold d_pulldown\n"
+              ".param code_p=CODE_P code_n=CODE_N\n.csparam code_p={code_p} code_n={code_n}\n", "cal_dc.sp")
+    return tran, dc
+
+
 def run(folder):
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    body = (ROOT / "benches" / "cal_body.sp").read_text()
+    tran_deck, dc_deck = decks(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                               pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     # ngspice lowers the case of a sim_args path: give d_cosim a link in the run folder
     vvp = ROOT / "build" / "logic" / "heltra_logic.vvp"
     if not vvp.exists():
@@ -99,32 +233,48 @@ def run(folder):
     link = folder / "heltra_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    body = body.replace("$ROOT/build/logic/heltra_logic.vvp", "./heltra_logic.vvp").replace("$ROOT", str(ROOT))
-    deck = folder / "cal_run.sp"
-    deck.write_text("* cal: calibration and code sweeps\n" + header + netlist + body + "\n.end\n")
-    (folder / "cal.out").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "cal_run.log").write_text(done.stdout + done.stderr)
-    trouble = [line for line in done.stdout.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or trouble:
-        raise BadInput(f"ngspice failed (exit {done.returncode}): {trouble[:3]}; see cal_run.log")
-    out = folder / "cal.out"
-    if not out.exists():
-        raise BadInput("the deck wrote no cal.out")
-    return out.read_text()
+    tran = ngspice(folder, "cal_tran", tran_deck)
+    facts, _ = parse(tran)
+    for need in ("code_p", "code_n", "cal_done"):
+        if need not in facts:
+            raise BadInput(f"the calibration run wrote no {need}")
+    if facts["cal_done"] < 0.5:
+        raise BadInput("the calibration never raised CAL_DONE")
+    codes = {"CODE_P": facts["code_p"], "CODE_N": facts["code_n"]}
+    if any(c not in CODES for c in codes.values()):
+        raise BadInput(f"calibrated codes out of range: {codes}")
+    for name, code in codes.items():
+        dc_deck = dc_deck.replace(f"={name}", f"={int(code)}")
+    dc = ngspice(folder, "cal_dc", dc_deck)
+    return tran, dc
 
 
 def main(argv):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        text = (folder / argv[1]).read_text() if len(argv) > 1 else run(folder)
-        result = figures(*parse(text))
-    except (BadInput, OSError, KeyError) as error:
+        if len(argv) == 3:
+            tran, dc = ((folder / name).read_text() for name in argv[1:])
+        elif len(argv) == 1:
+            tran, dc = run(folder)
+        else:
+            raise BadInput("usage: cal.py [FILE_TRAN FILE_DC]")
+        tran_facts, tran_sweeps = parse(tran)
+        dc_facts, sweeps = parse(dc)
+        if any(tran_sweeps.values()):
+            raise BadInput("the calibration run's file holds sweep lines")
+        result = figures(tran_facts, dc_facts, sweeps)
+    except (BadInput, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"cal.py: {error}", file=sys.stderr)
         return 1
+    for name in ("t_done_us", "q_up", "q_dn"):
+        if name in tran_facts:
+            result[name] = [tran_facts[name]]
     for name, values in result.items():
         for value in values:
             print(f"{name} = {value:.6g}")
+    if result["cal_err"][0] >= 0.5:
+        print("cal.py: CAL_ERR is high: the logic flagged its codes as unusable", file=sys.stderr)
+        return 1
     return 0
 
 
