@@ -1,21 +1,19 @@
 # Heltra: 5 Gb/s SST transmit driver on IHP SG13G2.
-#   make        the main job at typical. The whole-circuit bench (top) is not built
-#               yet (signoff/pending): until it is, this runs the block benches that
-#               exist, at tt, and prints their figures
-#   make test   what CI runs: tables, unit tests, the whole sign-off, the pending list
+#   make        the main job: the whole circuit at typical (the top bench: reset,
+#               calibration with the logic in d_cosim, PRBS7 at 5 Gb/s), ~5 min
+#   make test   what CI runs: tables, generated files current, the logic's test,
+#               unit tests, the whole sign-off, the pending list
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/heltra.toml
-BLOCK_BENCHES := loop reg leg comp
 
 .PHONY: all main tables stimuli ratings logic logic-test unit signoff test clean
 
 all: main
 
-main:
-	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
-	@echo "top (the whole circuit) is not built yet: see signoff/pending"
+main: logic
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
 # the calibration logic: the d_cosim image the cal and top benches load
 LOGIC_RTL := rtl/heltra_cal.sv rtl/heltra_ctrl.sv rtl/heltra_logic.sv
@@ -46,7 +44,7 @@ ratings:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: logic
 	$(SIGNOFF) run $(CONFIG)
 
 test: tables stimuli ratings logic logic-test unit signoff

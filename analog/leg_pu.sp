@@ -5,7 +5,7 @@
 *        G     gate from the predriver's PG net (low = leg on)
 *        OUT   pad side of the leg
 * One leg is ~1.69 kohm at tt (V/I at the driven high level 0.653 V): 34 legs in
-* parallel make 50 ohm; 29.9 at ff_cold, 38.3 at ss_hot (sweep in /tmp/B, leg2.sp).
+* parallel make 50 ohm; 29.9 at ff_cold, 38.3 at ss_hot (a scratch DC sweep of one leg; the leg bench, benches/leg.sp, gives 33.9 legs at tt).
 .subckt leg_pu VDRV VSS G OUT
 * switch, 16 um in 4 fingers of 4 um: 211 ohm at tt (~12.5% of the leg). Its VSG
 * is VDRV, not VDD, so only temperature moves it: +2% from 0 to 85 C, the leg

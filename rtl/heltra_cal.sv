@@ -5,7 +5,7 @@
 // synchronously (two-flop reset synchroniser). While reset is low every output
 // is 0: replica and comparator off, cal_done and cal_err low.
 //
-// Sequence after release (architecture.md, "Calibration sequence"):
+// Sequence after release ("Heltra architecture", section "Calibration sequence"):
 //   READY  four decisions, each must say "P above N" (the swapped ones are
 //          inverted here): sel 00 straight, 00 swapped, 01 straight, 01
 //          swapped. One wrong: wait WAIT_CYCLES and try again; after TRIES
