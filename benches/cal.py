@@ -106,6 +106,16 @@ def same_sample(tran, dc):
     return worst
 
 
+def calibrated_codes(tran):
+    """{"up": code_p, "dn": code_n} of a calibration that raised CAL_DONE, codes in range."""
+    if tran["cal_done"] < 0.5:
+        raise BadInput("the calibration never raised CAL_DONE")
+    codes = {"up": tran["code_p"], "dn": tran["code_n"]}
+    if any(c not in CODES for c in codes.values()):
+        raise BadInput(f"calibrated codes out of range: {codes}")
+    return {kind: int(c) for kind, c in codes.items()}
+
+
 def figures(tran, dc, sweeps):
     """Facts of both runs and the sweeps -> {figure: [values]}."""
     for need in TRAN_NEEDS:
@@ -114,12 +124,7 @@ def figures(tran, dc, sweeps):
     for need in DC_NEEDS:
         if need not in dc:
             raise BadInput(f"the sweep run wrote no {need}")
-    if tran["cal_done"] < 0.5:
-        raise BadInput("the calibration never raised CAL_DONE")
-    codes = {"up": tran["code_p"], "dn": tran["code_n"]}
-    if any(c not in CODES for c in codes.values()):
-        raise BadInput(f"calibrated codes out of range: {codes}")
-    codes = {kind: int(c) for kind, c in codes.items()}
+    codes = calibrated_codes(tran)
     worst = same_sample(tran, dc)
     out = {"cal_done": [tran["cal_done"]], "cal_err": [tran["cal_err"]],
            "code_p": [codes["up"]], "code_n": [codes["dn"]],
@@ -238,13 +243,9 @@ def run(folder):
     for need in ("code_p", "code_n", "cal_done"):
         if need not in facts:
             raise BadInput(f"the calibration run wrote no {need}")
-    if facts["cal_done"] < 0.5:
-        raise BadInput("the calibration never raised CAL_DONE")
-    codes = {"CODE_P": facts["code_p"], "CODE_N": facts["code_n"]}
-    if any(c not in CODES for c in codes.values()):
-        raise BadInput(f"calibrated codes out of range: {codes}")
-    for name, code in codes.items():
-        dc_deck = dc_deck.replace(f"={name}", f"={int(code)}")
+    codes = calibrated_codes(facts)
+    for name, code in (("CODE_P", codes["up"]), ("CODE_N", codes["dn"])):
+        dc_deck = dc_deck.replace(f"={name}", f"={code}")
     dc = ngspice(folder, "cal_dc", dc_deck)
     return tran, dc
 
