@@ -6,8 +6,10 @@ into 100 ohm from a 0.87 V driver rail made by an sg13_hv source-follower regula
 calibrated at start-up by a replica leg, a continuous-time comparator and a
 SystemVerilog search.
 
-**State: first cuts of the blocks; the whole circuit has not yet run end to end.**
-What is not met or not built is listed in `signoff/pending`, which CI prints.
+**State: first cut of the whole circuit on transistors (schematic).** It calibrates
+itself and sends PRBS7 at 5 Gb/s with no bit error at every corner run so far; the
+power row is missed at typical (see the table). What is not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -26,50 +28,90 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 Each leg is an lv MOS switch in series with a kit rppd resistor that takes most of
 the leg's resistance; impedance is trimmed by the number of enabled legs (16 + code,
-code 0..31). Files: `analog/` (one subcircuit a file: leg_pu, leg_pd, leg_array,
-replica, comparator, err_amp, bias, regulator, tx_analog), `benches/` (ngspice decks
-and the measurement scripts eye.py and cal.py), `tools/` (table and stimulus
-generators), `signoff/` (sign-off configuration, locked limits, pending list),
-`tests/` (pytest).
+code 0..31). Calibration: a readiness check (VDRV/2 against VDRV/4, and VDRV/2 against
+0.48 VREF), then a 7-bit quarter-leg SAR for the pull-down against the 150 ohm
+reference and one for the pull-up against the calibrated pull-down, each run straight
+and with the comparator's inputs swapped, averaged, plus half an LSB.
+
+Files: `analog/` (one subcircuit a file: leg_pu, leg_pd, leg_array, predriver,
+splitter, replica, comparator, err_amp, bias, regulator, tx_analog; heltra_io is the
+logic's boundary in d_cosim, heltra_tx the whole IP), `rtl/` (heltra_cal, heltra_ctrl,
+heltra_logic), `benches/` (ngspice decks and the measurement scripts eye.py, cal.py),
+`tools/` (table, stimulus and rating-check generators), `signoff/` (sign-off
+configuration, locked limits, pending list), `tests/` (pytest, and the logic's Icarus
+test), `doc/` (design review table, failure notes).
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) and names its run.
+Every figure is from the schematic (no layout is drawn yet). Run: `signoff run
+signoff/heltra.toml` on this machine, 2026-12-22, all four corners (tt; ss_cold: ss,
+1.08 V, 3.0 V, 0 C; ss_hot: ss, 1.08 V, 3.0 V, 85 C; ff_cold: ff, 1.32 V, 3.6 V, 0 C),
+mismatch rows at tt with 8 fixed seeds. That run ended SIGNOFF FAIL because the
+pending list was behind the design: the four mismatch rows it listed as not built
+were met, and the new start-up rating rows were missed but not yet listed. The list
+has been brought up to date since; the clean-clone CI run below is the check.
 
-| row | limit | figure | run |
+| row | limit | figure (worst, where) | all corners | status |
+|---|---|---|---|---|
+| function_tt: calibrates, PRBS7 at 5 Gb/s, bit errors | 0 | 0 (tt) | - | met |
+| function: the same at every corner | 0 | 0 | 0 / 0 / 0 / 0 | met |
+| eye (5 Gb/s, 0.5 pF per pad) | >= 0.70 | 0.921 (ss_hot) | tt 0.940, ss_cold 0.932, ss_hot 0.921, ff_cold 0.948 | met |
+| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | **22.0 mW** (tt) | tt only | **missed** (pending) |
+| z_up after calibration | 45-55 ohm | 50.39 (ss_hot) | 49.74-50.39 | met |
+| z_dn after calibration | 45-55 ohm | 50.56 (ff_cold) | 49.73-50.56 | met |
+| swing | >= 0.8 Vppd | 0.869 (ss_hot) | 0.869-0.873 | met |
+| cal_code (calibrated against best of a 32-code sweep) | <= 1 | 0 | 0 at every corner | met |
+| legs | >= 25 | 30 (ff_cold) | 30-38 | met |
+| cal_code, z_up, z_dn, swing, 8 mismatch seeds at tt | as above | 0 codes; 49.81-50.06 ohm; 49.81-49.86 ohm; 0.864 V | - | met |
+| psrr at 1 MHz, both static states | >= 30 dB | 40.6 (ss_hot) | tt 46.2, ss_cold 44.0, ff_cold 47.7 | met |
+| phase_margin, no load and full load | >= 45 deg | 62.1 (ss_cold) | 62.1-80.6 | met |
+| logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 | no corner | met |
+| eye_8g (stretch) | >= 0.60 | -1.70 (ss_hot: bits lost) | tt 0.75, ff_cold 0.86, ss_cold -1.27 | missed, gates nothing |
+| model_eye, slack_slow, slack_fast, route | | not built | | pending |
+
+Project rows (signoff/heltra.toml), same run:
+
+| row | limit | figure | status |
 |---|---|---|---|
-| phase_margin (loop.pm_deg) | >= 45 deg | 62.1 deg worst (ss_cold), 80.6 best | `signoff run signoff/heltra.toml`, all four corners, schematic |
-| function_tt, function, eye, power | see specification | not measured: top bench not built | - |
-| z_up, z_dn, swing, cal_code, legs and their mismatch rows | see specification | not measured: cal bench not built | - |
-| psrr | >= 30 dB | not measured: psrr bench not built | - |
-| model_eye, logic_bench, logic_reset, slack_slow, slack_fast, route | see specification | not built | - |
-| eye_8g (stretch) | >= 0.60 | not built | - |
+| drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.58-50.45 / 47.79-52.45 ohm | met |
+| startup (VDDA first) and startup_late (VDD first, RST_N released at VDDA 1.8 V): calibration lands, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | met |
+| startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702-0.8714 V | met |
+| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | **3.6 V** at ff_cold (comparator's XMND, off); 3.3 V at tt | **missed** (pending) |
+| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | **1.40 V** at ff_cold (xmna1); 1.15-1.23 V elsewhere | **missed** (pending) |
 
-Block benches (not rows of the specification), `signoff sim signoff/heltra.toml BENCH --corner tt`, schematic, tt only:
+Other figures of the same run (not rows): top at tt calibrates to codes 18/18 (ss
+22/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail ripples
+46-59 mVpp while sending (budget 20 mVpp, pending); with VDDA held at 1.8 V the rail
+is already at 0.843 V (ss_cold) to 0.863 V (ff_cold).
 
-| bench | figure | value at tt |
-|---|---|---|
-| leg | count of legs for 50 ohm, pull-down / pull-up | 33.8 / 33.9 |
-| leg | V/I at code 16 and 31, pull-down | 52.8 / 36.0 ohm |
-| leg | drift, codes held from 0 C 1.32 V to 85 C 1.08 V, pull-down / pull-up | 3.5 % / 1.4 % |
-| leg | output capacitance of one array at the pad (budget 0.15 pF: **missed**) | 682 fF |
-| reg | VDRV at no load / full load (VREF 0.87 V) | 0.8711 / 0.8709 V |
-| reg | PSRR of the regulator alone at full load, 1 MHz | 45.7 dB |
-| reg | largest voltage across two terminals of any sg13_hv device, start-up both rail orders | 3.245 V |
-| comp | decision time, +-3 mV / offset (no mismatch) / VDDA current | 51.5 ns / 0.022 mV / 28.2 uA |
+Block benches while designing (`signoff sim signoff/heltra.toml BENCH --corner C`,
+schematic): drv at tt: gate edges 27.9/32.8 ps (PG/NG 20-80%), TXP/TXN skew 6.2 ps,
+DIN to output 360 ps, predrivers and splitter 14.0 mW; at ss_hot 43.1/48.1 ps and
+31 ps of skew (budgets 40 ps and 5 ps: missed). comp at tt: decision 49.9 ns,
+offset 0.024 mV, 29.4 uA from VDDA. leg at tt: 33.8 (pull-down) and 33.9 (pull-up)
+legs for 50 ohm; array output capacitance 682 fF.
 
-CI wall time: 21 s for `.ci/run` on a clean clone (8 cores), of which the sign-off run
-took about 1 s. Run times (this machine, one ngspice thread a run): `signoff run` whole, with only the
-loop bench built: about 1 s of simulation per corner; the simulation-time budget of
-the design review (DR9) is not yet redone, since top has not run.
+**Run time** (the run above, 8 cores, several runs at once, one ngspice thread
+each): the whole `signoff run` 20 min wall, 136 CPU-min; per run: top 5.4-6.0 min
+(budget 10), cal 4.7-7.8 min (budget 3: missed, pending), startup 3.2-3.5 min,
+startup_late 6.7 min, top8g 1.4-1.7 min, psrr 0.5-0.6 min, drift 0.6-0.8 min, loop
+under 2 s, logic 5 s. The per-point cost of top at tt is ~32 ms: 10,523 timepoints,
+7,083 of them in the 14 us of calibration (one to a few per CAL_CLK edge and per
+replica settling), 2,572 in the 33 ns of data. Redone budget (DR9): top 4 x 6 + cal
+12 x 6 + startup 4 x 3.5 + startup_late 4 x 7 + top8g 4 x 1.5 + psrr, drift, loop
+4 x 1.5 = ~150 CPU-min, ~20 min on 8 cores before the model, the flow and the
+layout; the cal bench's transient (5-6 min of its ~6) is the line to cut next.
+CI wall time of `.ci/run` on a clean clone: CI_TIME.
 
 ## Set-up
 
 Two commands do all the set-up, from the project's root on a machine with the kit
-($PDK_ROOT/ihp-sg13g2), ngspice 45 and the `signoff` command:
+($PDK_ROOT/ihp-sg13g2), ngspice 45 with d_cosim, Icarus Verilog and the `signoff`
+command:
 
-    make          # the main job at typical (today: the block benches that exist, at tt)
-    make test     # the tests CI runs: tables, unit tests, the whole sign-off, the pending list
+    make          # the main job: the whole circuit at typical (top bench), ~6 min
+    make test     # what CI runs: tables, generated files, the logic's test, unit
+                  # tests, the whole sign-off (all benches, all corners), pending list
 
 `.ci/run` installs what it uses (Debian and PyPI packages) and runs `make test`.
 
@@ -78,4 +120,4 @@ Two commands do all the set-up, from the project's root on a machine with the ki
 The project needs the `signoff` command (`signoff help`): it runs the project's
 benches at every corner and holds each figure to the locked limits. Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off. Today it ends SIGNOFF OPEN:
-every failing item is in `signoff/pending`.
+every failing or missing item is in `signoff/pending`.
