@@ -17,7 +17,8 @@
 *   depend on its value, only the driven levels do)
 * Code: a 7-bit count of quarter legs, legs = 16 + CODE/4. Bit 0 is a
 * quarter-weight leg (one unit leg and three more unit rppd in series: the
-* switch is ~5% of a leg, so the weight is 0.25 - 0.01), bit 1 a half-weight
+* pull-down switch is ~5% of its leg, so the weight is 0.25 + 0.01; the pull-up
+* switch ~20%, 0.29), bit 1 a half-weight
 * leg (one more rppd), bits 2..6 groups of 1, 2, 4, 8, 16 unit legs; the 16
 * base legs are on whenever the copy is enabled. The extra series rppd have the
 * size of the rppd in leg_pd.sp / leg_pu.sp and must follow them.
@@ -251,12 +252,12 @@ XPUB_B14 VDRV VSS GP_B Y leg_pu
 XPUB_B15 VDRV VSS GP_B Y leg_pu
 * bit 0: quarter leg, one unit and three more rppd in series
 XPUB_Q VDRV VSS GP0 pub_q1 leg_pu
-XRPUB_Q1 pub_q1 pub_q2 VSS rppd w=2u l=11.2u
-XRPUB_Q2 pub_q2 pub_q3 VSS rppd w=2u l=11.2u
-XRPUB_Q3 pub_q3 Y VSS rppd w=2u l=11.2u
+XRPUB_Q1 pub_q1 pub_q2 VSS rppd w=2u l=10.2u
+XRPUB_Q2 pub_q2 pub_q3 VSS rppd w=2u l=10.2u
+XRPUB_Q3 pub_q3 Y VSS rppd w=2u l=10.2u
 * bit 1: half leg, one unit and one more rppd in series
 XPUB_H VDRV VSS GP1 pub_h1 leg_pu
-XRPUB_H1 pub_h1 Y VSS rppd w=2u l=11.2u
+XRPUB_H1 pub_h1 Y VSS rppd w=2u l=10.2u
 * bit 2: 1 leg
 XPUB_2_00 VDRV VSS GP2 Y leg_pu
 * bit 3: 2 legs

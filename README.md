@@ -49,10 +49,10 @@ Block benches (not rows of the specification), `signoff sim signoff/heltra.toml 
 
 | bench | figure | value at tt |
 |---|---|---|
-| leg | count of legs for 50 ohm, pull-down / pull-up | 33.8 / 33.9 |
+| leg | count of legs for 50 ohm, pull-down / pull-up | 33.8 / 34.0 |
 | leg | V/I at code 16 and 31, pull-down | 52.8 / 36.0 ohm |
 | leg | drift, codes held from 0 C 1.32 V to 85 C 1.08 V, pull-down / pull-up | 3.5 % / 1.4 % |
-| leg | output capacitance of one array at the pad (budget 0.15 pF: **missed**) | 682 fF |
+| leg | output capacitance of one array at the pad (budget 0.15 pF: **missed**) | 560 fF |
 | reg | VDRV at no load / full load (VREF 0.87 V) | 0.8711 / 0.8709 V |
 | reg | PSRR of the regulator alone at full load, 1 MHz | 45.7 dB |
 | reg | largest voltage across two terminals of any sg13_hv device, start-up both rail orders | 3.245 V |
