@@ -10,8 +10,8 @@
 .subckt leg_pu VDRV VSS G OUT
 * switch, 10 um in 2 fingers of 5 um: ~340 ohm at tt by scaling the 16 um
 * switch's 211 ohm (~20% of the leg). Its VSG is VDRV, not VDD, so only
-* temperature moves it; the held-code drift of the leg stays 1.4% (leg bench). 10 um rather than 16 um cuts the gate charge the
-* predriver moves on every PG edge by ~40%; the rppd is shorter by the switch's
+* temperature moves it; the held-code drift of the leg stays 1.4% (leg bench).
+* 10 um rather than 16 um cuts the gate charge the predriver moves on every PG edge by ~40%; the rppd is shorter by the switch's
 * added ~130 ohm (1 um at 130 ohm/um) so the leg stays at ~1.69 kohm.
 * Junctions from the kit's even-finger formula: shared drain at SW.
 XMP  SW G VDRV VDRV sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

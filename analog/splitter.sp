@@ -10,28 +10,30 @@
 * paths' inner nets (B, C2) and one across the outputs, pull the two edges
 * together, so the residual mismatch of gate against inverter is shared out
 * rather than passed to the outputs.
-* Load: each output drives one predriver's input (24 um of gate, ~30 fF) over
+* Load: each output drives one predriver's input (~50 um of gate, ~75 fF) over
 * ~100 um of wire.
 .subckt splitter DIN D DB VDD VSS
 * ---- true path ----
-* first inverter: FO ~2 into the gate and the output inverter
-XNTA A DIN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XPTA A DIN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* first inverter: FO ~2 into the gate and the output inverter (6/12 um; DIN sees
+* 27 um of gate with the complement path)
+XNTA A DIN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XPTA A DIN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * transmission gate, always on: its delay matches the complement path's middle inverter
-XNTG B VDD A VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XPTG B VSS A VDD sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
-* output inverter: FO ~1.5 into the predriver's input (24 um of gate) and the wire,
-* so that a single bit keeps its full swing at ss_hot
-XNTB D B VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XPTB D B VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XNTG B VDD A VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XPTG B VSS A VDD sg13_lv_pmos w=13.5u l=0.13u ng=7 as=2.854p ad=2.854p ps=18.39u pd=18.39u
+* output inverter: FO ~2 into the predriver's input (~50 um of gate) and the wire;
+* at 8/16 um (FO ~3) D's edge was 70 ps at ss_hot and the first single bit after
+* a long run never crossed the output's mid level in benches/drv.sp
+XNTB D B VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+XPTB D B VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * ---- complement path: the same output size as the true path; its first two
-* inverters are half the true path's first, which drives the gate and a larger load ----
-XNC1 C1 DIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPC1 C1 DIN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XNC2 C2 C1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPC2 C2 C1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XNC3 DB C2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XPC3 DB C2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* inverters are about half the true path's first, which drives the gate and a larger load ----
+XNC1 C1 DIN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XPC1 C1 DIN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XNC2 C2 C1 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XPC2 C2 C1 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=4 as=1.723p ad=1.235p ps=11.87u pd=8.02u
+XNC3 DB C2 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+XPC3 DB C2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * ---- balance: weak cross-coupled pairs (inner nets, then outputs) ----
 XNXI1 C2 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPXI1 C2 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
