@@ -95,7 +95,8 @@ Severity: *high* breaks a binding row of the specification or a device rating;
    * - R2-2 the pull-down drifts out of 45-55 ohm after one calibration
      - switch ~25% of the leg: calibrated at 0 C 1.32 V, ~57 ohm at 85 C 1.08 V
      - high
-     - switch share cut to ~5% (pull-down) and ~12% (pull-up) of the leg
-       (analog/leg_pd.sp, leg_pu.sp)
+     - switch share cut to ~5% of the pull-down leg (analog/leg_pd.sp); the
+       pull-up switch (VSG is VDRV, so only temperature moves it) is ~20% of its
+       leg at 10 um (analog/leg_pu.sp): leg bench drift 1.4% at tt
      - drift bench, project rows drift_z_up and drift_z_dn at every corner (codes
        found at 0 C 1.32 V and held at 85 C 1.08 V, and the reverse)

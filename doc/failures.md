@@ -53,10 +53,29 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   pulses until PG0 never switched. Fix: lower fan-outs everywhere.
 - **Predriver: TXP rising 26 ps late at tt.** Cause: the pull-up PMOS sees only VDRV
   between source and gate, so PG must fall to ~0.4 V before it turns on. Fix: skewed
-  middle stages make PG fall early; it over-corrects at ss_hot (31 ps skew, open).
-- **Predriver power 14 mW against a 7 mW budget; the whole circuit 19.9 mW against
-  the 20 mW limit at tt.** Cause: every stage at fan-out ~2 for a 40 ps edge at
-  ss_hot. Fix: (in work) fewer stages at larger fan-out.
+  middle stages make PG fall early; it over-corrected at ss_hot (31 ps skew). The
+  three-stage predriver skews its final stages instead (NMOS-strong): TXP/TXN skew
+  2.2 ps at tt, 5.3 ps at ff_cold, but 39 ps at ss_hot and 41 ps at ss_cold
+  (benches/drv.sp; open, budget 5 ps).
+- **Predriver power 14 mW; the whole circuit 22.0 mW against the 20 mW limit at
+  tt.** Cause: five stages at fan-out ~2 from D to each gate net, and 16 um pull-up
+  switches (19.6 fF of gate a leg). Fix: a 10 um pull-up switch with a shorter rppd
+  (the leg stays ~1.69 kohm: 34.0 legs at tt) and three stages from D at fan-out
+  ~2-3.5: p_drv_mw 9.05 at tt in benches/drv.sp (VDRV 4.61 mW against 5.06).
+- **Predriver, three stages at fan-out ~3 throughout (first try): the first single
+  bits after a run were lost at ss_hot.** Seen in benches/drv.sp: TXP never crossed
+  its mid level for a warm-up bit, so the bench's edge counts failed. Causes: D
+  carried ~80 fF of NAND and NOR inputs from the splitter's 8/16 um output stage
+  (70-78 ps edges at ss_hot); the NG final (N 20, P 34 um) fell 88 ps after its input
+  but rose in 50 ps, so a 175 ps D pulse left a 114 ps NG pulse. Fix: NG side as a
+  shared inverter and a NAND (no NOR), D load ~50 um, splitter output 14/24 um, NG
+  final N 30, P 46 um; every PG and NG net now swings fully and the bench's figures
+  all resolve at ss_hot and ss_cold.
+- **Predriver: the 2-leg group's PG lagged group 0's by ~50 ps at ss_hot and lost
+  single bits.** Cause: its stages were scaled by the gate-net load alone, down to
+  0.5 um devices whose junction perimeters and wires do not scale. Fix: the small
+  groups' first two stages at 1.15-1.8x their share (finals 1.05-1.2x); the 2-leg
+  group's PG crossings now follow group 0's within ~15 ps.
 - **PSRR bench took 4.5 min at tt.** Cause: the powered-down comparator's floating
   nodes (above) and a 100-point code sweep. Fix: the comparator's clamps, and a
   sweep of 32 points plus +-1 retries.
