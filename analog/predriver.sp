@@ -22,7 +22,7 @@
 * group 0's by ~50 ps at ss_hot and lost single bits.
 * A disabled group's NAND output stays high (PG high; NG low): its legs are off
 * and its last stages do not switch.
-* D carries the six PG NANDs and DN, ~50 um of gate; the splitter drives it.
+* D carries the six PG NANDs and DN, ~55 um of gate; the splitter drives it.
 .subckt predriver D ENP0 ENP1 ENP2 ENP3 ENP4 ENP5 ENN0 ENN1 ENN2 ENN3 ENN4 ENN5
 + PG0 PG1 PG2 PG3 PG4 PG5 NG0 NG1 NG2 NG3 NG4 NG5 VDD VSS
 * wire loads: D and DN each run ~60 um past their gates
