@@ -85,11 +85,14 @@ Other figures of the same run (not rows): top at tt calibrates to codes 18/18 (s
 is already at 0.843 V (ss_cold) to 0.863 V (ff_cold).
 
 Block benches while designing (`signoff sim signoff/heltra.toml BENCH --corner C`,
-schematic): drv at tt: gate edges 27.9/32.8 ps (PG/NG 20-80%), TXP/TXN skew 6.2 ps,
-DIN to output 360 ps, predrivers and splitter 14.0 mW; at ss_hot 43.1/48.1 ps and
-31 ps of skew (budgets 40 ps and 5 ps: missed). comp at tt: decision 49.9 ns,
-offset 0.024 mV, 29.4 uA from VDDA. leg at tt: 33.8 (pull-down) and 33.9 (pull-up)
-legs for 50 ohm; array output capacitance 682 fF.
+schematic), with the predriver and pull-up switch as now (three stages from D,
+10 um pull-up switch): drv at tt: gate edges 40.1/46.0 ps (PG/NG 20-80%), TXP/TXN
+skew 2.2 ps, DIN to output 301 ps, predrivers and splitter 9.05 mW; at ss_hot
+67.6/74.4 ps and 39.3 ps of skew, at ss_cold 41.3 ps (budgets 40 ps and 5 ps:
+missed), at ff_cold 27.7/33.7 ps and 5.3 ps. leg: 33.8 (pull-down) and 34.0
+(pull-up) legs for 50 ohm at tt, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; array
+output capacitance 560 fF at tt. comp at tt: decision 49.9 ns, offset 0.024 mV,
+29.4 uA from VDDA.
 
 **Run time** (the run above, 8 cores, several runs at once, one ngspice thread
 each): the whole `signoff run` 20 min wall, 136 CPU-min; per run: top 5.4-6.0 min
