@@ -45,18 +45,22 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - high
      - pass device at L = 0.6 um; gate clamp of three diode-connected hv NMOS to
        VDRV (analog/regulator.sp)
-     - startup bench (VDDA first) prints the largest voltage across two terminals
-       of every sg13_hv device, its largest VGS and VDS (benches/ratings_check.inc,
-       generated from the schematics)
+     - startup and startup_late benches at every corner print the largest voltage
+       across two terminals of every sg13_hv device and the largest VGS and VDS
+       (benches/ratings_check.inc, generated from the schematics): largest VGS
+       2.85 V at ff_cold (the comparator's top switch), pass device within
+       rating; the largest two-terminal voltage, 3.6 V at ff_cold, is the
+       comparator's XMND (DR5 row)
    * - DR5 comparator hand-off breaks ratings
      - ff_cold: an lv gate sees VDDA; an hv gain device sees VDS 3.6 V
      - high
      - PMOS pair into an NMOS mirror, hv NMOS common-source hand-off with an lv
        PMOS load on VDD; off-state clamps; own wells for the tail and bias cascodes
        (analog/comparator.sp)
-     - startup benches print the largest lv gate voltage in the comparator; comp
-       bench. Open: XMND (the power-down switch's gate diode) sees 3.6 V from gate
-       and drain to bulk at ff_cold with the comparator off (signoff/pending)
+     - startup benches print the largest lv gate voltage in the comparator: 1.12-1.23
+       V at tt and the ss corners, 1.35 V at ff_cold during start-up (limit 1.32 V,
+       open); comp bench. Open: XMND (the power-down switch's gate diode) sees 3.6 V
+       from gate and drain to bulk at ff_cold with the comparator off (pending)
    * - DR6 a late auxiliary rail locks calibration at a range end
      - unpowered comparator: CAL_DONE latches count 16 or 47
      - high
@@ -90,8 +94,12 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - a second readiness decision, VDRV/2 against 0.48 VREF from an rhigh divider
        switched on only while calibrating (analog/replica.sp, SEL 01), required by
        the logic before the search
-     - startup_late bench: VDDA held at 1.8 V at RST_N release, then its corner
-       value; logic bench: a 1 ms VDRV ramp calibrates after 36 tries
+     - startup_late bench at every corner: VDDA held at 1.8 V at RST_N release,
+       then its corner value; calibration lands with no CAL_ERR on the second
+       readiness try, 40.2 us after release. With VDDA at 1.8 V this design's rail
+       is already at 0.843 V (ss_cold) to 0.863 V (ff_cold), above the 0.835 V the
+       second decision asks for, so the case's 0.65 V does not occur at 1.8 V
+       here. Logic bench: a 1 ms VDRV ramp calibrates after 36 tries
    * - R2-2 the pull-down drifts out of 45-55 ohm after one calibration
      - switch ~25% of the leg: calibrated at 0 C 1.32 V, ~57 ohm at 85 C 1.08 V
      - high

@@ -7,9 +7,11 @@ calibrated at start-up by a replica leg, a continuous-time comparator and a
 SystemVerilog search.
 
 **State: first cut of the whole circuit on transistors (schematic).** It calibrates
-itself and sends PRBS7 at 5 Gb/s with no bit error at every corner run so far; the
-power row is missed at typical (see the table). What is not met or not built is
-listed in `signoff/pending`, which CI prints.
+itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners, and meets
+every binding row that has a bench; device-rating rows of the start-up benches are
+missed at ff_cold, and the model, the logic's flow and the layout are not built (see
+the table). What is not met or not built is listed in `signoff/pending`, which CI
+prints.
 
 ## Block diagram
 
@@ -43,46 +45,44 @@ test), `doc/` (design review table, failure notes).
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet). Run: `signoff run
-signoff/heltra.toml` on this machine, 2026-12-22, all four corners (tt; ss_cold: ss,
-1.08 V, 3.0 V, 0 C; ss_hot: ss, 1.08 V, 3.0 V, 85 C; ff_cold: ff, 1.32 V, 3.6 V, 0 C),
-mismatch rows at tt with 8 fixed seeds. That run ended SIGNOFF FAIL because the
-pending list was behind the design: the four mismatch rows it listed as not built
-were met, and the new start-up rating rows were missed but not yet listed. The list
-has been brought up to date since; the clean-clone CI run below is the check.
+Every figure is from the schematic (no layout is drawn yet). Run: `.ci/run` on a
+clean clone of this tree (its `signoff run signoff/heltra.toml`), on this machine,
+2026-12-22, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C; ss_hot: ss,
+1.08 V, 3.0 V, 85 C; ff_cold: ff, 1.32 V, 3.6 V, 0 C), mismatch rows at tt with 8
+fixed seeds. It ended SIGNOFF OPEN: every failing item is on the pending list.
 
 | row | limit | figure (worst, where) | all corners | status |
 |---|---|---|---|---|
 | function_tt: calibrates, PRBS7 at 5 Gb/s, bit errors | 0 | 0 (tt) | - | met |
 | function: the same at every corner | 0 | 0 | 0 / 0 / 0 / 0 | met |
-| eye (5 Gb/s, 0.5 pF per pad) | >= 0.70 | 0.921 (ss_hot) | tt 0.940, ss_cold 0.932, ss_hot 0.921, ff_cold 0.948 | met |
-| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | **22.0 mW** (tt) | tt only | **missed** (pending) |
-| z_up after calibration | 45-55 ohm | 50.39 (ss_hot) | 49.74-50.39 | met |
+| eye (5 Gb/s, 0.5 pF per pad) | >= 0.70 | 0.939 (ss_hot) | tt 0.956, ss_cold 0.952, ff_cold 0.969 | met |
+| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | 16.7 mW (tt) | tt only (printed: ss_cold 13.9, ss_hot 14.2, ff_cold 19.4) | met |
+| z_up after calibration | 45-55 ohm | 50.82 (ss_cold) | 49.28-50.82 | met |
 | z_dn after calibration | 45-55 ohm | 50.56 (ff_cold) | 49.73-50.56 | met |
-| swing | >= 0.8 Vppd | 0.869 (ss_hot) | 0.869-0.873 | met |
-| cal_code (calibrated against best of a 32-code sweep) | <= 1 | 0 | 0 at every corner | met |
-| legs | >= 25 | 30 (ff_cold) | 30-38 | met |
-| cal_code, z_up, z_dn, swing, 8 mismatch seeds at tt | as above | 0 codes; 49.81-50.06 ohm; 49.81-49.86 ohm; 0.864 V | - | met |
+| swing | >= 0.8 Vppd | 0.866 (ss_cold) | 0.866-0.872 | met |
+| cal_code (calibrated against best of a 32-code sweep) | <= 1 | 1 (ss_cold, one array) | 0 elsewhere | met |
+| legs | >= 25 | 30 (ff_cold) | 30-39 | met |
+| cal_code, z_up, z_dn, swing, 8 mismatch seeds at tt | as above | 0 codes; 49.88-50.38 ohm; 49.76-49.87 ohm; 0.863 V | - | met |
 | psrr at 1 MHz, both static states | >= 30 dB | 40.6 (ss_hot) | tt 46.2, ss_cold 44.0, ff_cold 47.7 | met |
 | phase_margin, no load and full load | >= 45 deg | 62.1 (ss_cold) | 62.1-80.6 | met |
 | logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 | no corner | met |
-| eye_8g (stretch) | >= 0.60 | -1.70 (ss_hot: bits lost) | tt 0.75, ff_cold 0.86, ss_cold -1.27 | missed, gates nothing |
+| eye_8g (stretch) | >= 0.60 | -1.30 (ss_hot: 45 bit errors) | tt 0.73, ff_cold 0.89, ss_cold -1.25 | missed, gates nothing |
 | model_eye, slack_slow, slack_fast, route | | not built | | pending |
 
 Project rows (signoff/heltra.toml), same run:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.58-50.45 / 47.79-52.45 ohm | met |
+| drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29-50.49 / 47.79-52.45 ohm | met |
 | startup (VDDA first) and startup_late (VDD first, RST_N released at VDDA 1.8 V): calibration lands, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | met |
 | startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702-0.8714 V | met |
 | startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | **3.6 V** at ff_cold (comparator's XMND, off); 3.3 V at tt | **missed** (pending) |
-| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | **1.40 V** at ff_cold (xmna1); 1.15-1.23 V elsewhere | **missed** (pending) |
+| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | **1.35 V** at ff_cold (xmi1n); 1.12-1.23 V elsewhere | **missed** (pending) |
 
-Other figures of the same run (not rows): top at tt calibrates to codes 18/18 (ss
-22/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail ripples
-46-59 mVpp while sending (budget 20 mVpp, pending); with VDDA held at 1.8 V the rail
-is already at 0.843 V (ss_cold) to 0.863 V (ff_cold).
+Other figures of the same run (not rows): top calibrates to codes 18/18 at tt (ss
+22-23/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail
+ripples 22-44 mVpp while sending (38 at tt; budget 20 mVpp, pending); with VDDA held
+at 1.8 V the rail is already at 0.843 V (ss_cold) to 0.863 V (ff_cold).
 
 Block benches while designing (`signoff sim signoff/heltra.toml BENCH --corner C`,
 schematic), with the predriver and pull-up switch as now (three stages from D,
@@ -94,17 +94,16 @@ missed), at ff_cold 27.7/33.7 ps and 5.3 ps. leg: 33.8 (pull-down) and 34.0
 output capacitance 560 fF at tt. comp at tt: decision 49.9 ns, offset 0.024 mV,
 29.4 uA from VDDA.
 
-**Run time** (the run above, 8 cores, several runs at once, one ngspice thread
-each): the whole `signoff run` 20 min wall, 136 CPU-min; per run: top 5.4-6.0 min
-(budget 10), cal 4.7-7.8 min (budget 3: missed, pending), startup 3.2-3.5 min,
-startup_late 6.7 min, top8g 1.4-1.7 min, psrr 0.5-0.6 min, drift 0.6-0.8 min, loop
-under 2 s, logic 5 s. The per-point cost of top at tt is ~32 ms: 10,523 timepoints,
-7,083 of them in the 14 us of calibration (one to a few per CAL_CLK edge and per
-replica settling), 2,572 in the 33 ns of data. Redone budget (DR9): top 4 x 6 + cal
-12 x 6 + startup 4 x 3.5 + startup_late 4 x 7 + top8g 4 x 1.5 + psrr, drift, loop
-4 x 1.5 = ~150 CPU-min, ~20 min on 8 cores before the model, the flow and the
-layout; the cal bench's transient (5-6 min of its ~6) is the line to cut next.
-CI wall time of `.ci/run` on a clean clone: CI_TIME.
+**Run time** (the CI run above, 8 cores, several runs at once, one ngspice thread
+each): `.ci/run` 1247 s (20.8 min) wall, of which the `signoff run` 1225 s; per
+run: top 3.8-4.0 min (budget 10), cal 4.7-7.2 min (budget 3: missed, pending),
+startup 3.2-3.8 min, startup_late 6.8-7.5 min, top8g 1.0-1.4 min, psrr 0.3-0.4 min,
+drift 0.7-0.8 min, loop under 2 s, logic 5 s. The per-point cost of top at tt is
+~23 ms: 10,108 timepoints, 7,064 of them in the 14 us of calibration (one to a few
+per CAL_CLK edge and per replica settling), 2,177 in the 33 ns of data. Redone
+budget (DR9): top 4 x 4 + cal 12 x 6 + startup 4 x 3.5 + startup_late 4 x 7 + top8g
+4 x 1.2 + psrr, drift, loop 4 x 1.2 = ~140 CPU-min, ~21 min on 8 cores before the
+model, the flow and the layout; the cal bench's transient is the line to cut next.
 
 ## Set-up
 

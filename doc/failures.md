@@ -91,3 +91,10 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   benches start the bench clock just before RST_N is released.
 - **Control scripts: vectors made by let vanished after each op.** Cause: each
   analysis opens a new plot. Fix: the search state lives in variables (set).
+- **Comparator: an lv gate at 1.35 V at ff_cold during start-up (open).** Seen in
+  the startup and startup_late benches (limit 1.32 V, VDD's upper end): the first
+  output inverter xmi1n (1.40 V on the output NAND with the first predriver's run).
+  Not yet analysed; the other corners give 1.12-1.23 V.
+- **Parallel `signoff sim` of one bench at two corners refused the second.** Cause:
+  both use build/signoff/heltra.sim.BENCH. Fix: one corner per bench at a time, or
+  `--out` (a working rule, not a design fault).
