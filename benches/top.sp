@@ -64,14 +64,6 @@ echo "t_cal_done_us = $&tdus"
 echo "vdrv_v = $&vdrv_mean"
 let rip = vdrv_pp*1e3
 echo "vdrv_ripple_mvpp = $&rip"
-* the waves for the eye (eye.py interpolates between the simulator's points)
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata eye.dat txp txn ptot
-echo "ui=$&ui" > eye.info
-echo "tdata=$&tdata" >> eye.info
-echo "nwarm=$&nwarm" >> eye.info
-echo "nprbs=$&nprbs" >> eye.info
-echo "ntail=$&ntail" >> eye.info
 .endc
+* the waves for the eye (eye.py interpolates between the simulator's points)
+.include eye_out.inc

@@ -168,13 +168,6 @@ end
 alter VDSH dc = 0
 tran 1p $&tstop 0 20p
 let ptot = -(v(vdd)*i(VDD) + v(vdda)*i(VDDA))
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata eye.dat txp txn ptot
-echo "ui=$&ui" > eye.info
-echo "tdata=$&tdata" >> eye.info
-echo "nwarm=$&nwarm" >> eye.info
-echo "nprbs=$&nprbs" >> eye.info
-echo "ntail=$&ntail" >> eye.info
 .endc
+* the waves for the eye (eye.py interpolates between the simulator's points)
+.include eye_out.inc
