@@ -17,10 +17,12 @@ XMP  VDD PG VDRV VSS sg13_hv_nmos w=3000u l=0.6u ng=300 as=573p ad=570p ps=3135u
 * gate clamp: three diode-connected hv NMOS from PG down to VDRV. With VDRV low
 * (VDDA up before VDD) the amplifier pushes its full B x tail = 160 uA into the
 * stack; body effect (bulk at VSS) raises the upper two thresholds, so the
-* devices are wide and short: 600 um / 0.45 um each holds 2.0 V (ff_cold) to
-* 2.5 V (ss_cold) at 160 uA (DC sweep in /tmp), so VGS of the pass device stays
-* <= ~2.3 V at tt and PG <= VDRV + 2.2 V. At the 1.0-1.25 V that regulation
-* needs the stack leaks < 0.2 uA at every corner. Each diode sees < 0.9 V.
+* devices are wide and short, 600 um / 0.45 um each. The reg bench's VDDA-first
+* copy reads the stack's voltage there as the pass device's largest VGS
+* (vgs_pass_max): 2.54 V at tt, 2.63 V at ss_cold, 2.51 V at ss_hot, 2.42 V at
+* ff_cold, under the hv rating of 3.3 V; each diode sees < 0.9 V. In
+* regulation PG - VDRV is 0.78-1.04 V (reg bench, vpg_nl and vpg_fl less
+* vdrv, four corners), ~0.3 V a diode, well under threshold: the stack is off.
 XD1  PG PG K1 VSS sg13_hv_nmos w=600u l=0.45u ng=20 as=123p ad=114p ps=668.2u pd=607.6u
 XD2  K1 K1 K2 VSS sg13_hv_nmos w=600u l=0.45u ng=20 as=123p ad=114p ps=668.2u pd=607.6u
 XD3  K2 K2 VDRV VSS sg13_hv_nmos w=600u l=0.45u ng=20 as=123p ad=114p ps=668.2u pd=607.6u
