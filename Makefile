@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/heltra.toml
 
-.PHONY: all main tables stimuli ratings logic logic-test unit signoff test clean
+.PHONY: all main tables stimuli ratings logic logic-test unit signoff test crossings clean
 
 all: main
 
@@ -50,6 +50,17 @@ signoff: logic
 test: tables stimuli ratings logic logic-test unit signoff
 	@echo "---- signoff/pending (what is not met or not built) ----"
 	@cat signoff/pending
+
+# the crossings, once and outside CI: each block's shortest bench at the corners
+# that the specification's ranges allow beyond the sign-off corners
+# (crossings/heltra_crossings.toml); the log goes to build/crossings/run.log and
+# its figures into doc/crossings.md
+CROSS_CORNERS := ss_cold,x_ff_hot_low,x_ss_bcs_cold,x_ss_bcs_hot,x_ff_wcs_cold,x_ff_wcs_hot
+CROSS_BENCHES := leg reg comp replica loop cal
+crossings: logic
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/heltra_crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	  --samples 0 -j 6 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
 
 clean:
 	rm -rf build
