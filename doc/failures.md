@@ -83,6 +83,18 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   (open).** Seen in the top bench. Cause not yet separated: the pads' charging
   current from VDRV (~0.5 pC an edge into 30 pF) and the pull-up gates' coupling into
   VDRV are the candidates. The eye at tt is 0.93 of the DC swing with it.
+  With the present predriver it is 22-44 mVpp (38 at tt). Attempt: C_DEC doubled to
+  60 pF (eight 71 x 71 um cmim): 30 mVpp and eye 0.960 at tt (top bench), but the
+  no-load phase margin fell from 62 to 51 deg at ss_cold (loop bench; budget 60), since
+  the follower's output pole gm/C_DEC moved down to the loop's unity gain. Not kept;
+  the pads' charge is about half of the ripple, the rest not yet separated (open).
+- **Power 16.7 mW at tt against the 13.5 mW design target (open; limit 20 mW met).**
+  Seen in the top bench at tt; the predrivers and splitter take 9.05 mW of it (drv
+  bench) against 7. Cause: ~34 enabled legs a side at ~25 fF of gate each toggle at
+  2.5 GHz (~3 mW), and the taper that keeps single bits alive at ss_hot adds the
+  rest. The three predrivers above (fan-out ~2, five stages; fan-out ~3-4, three
+  stages; fan-out ~2-3.5, three stages) are the three attempts: the one that would
+  meet 7 mW loses single bits at ss_hot.
 - **Whole-circuit transient: ~50 s of CPU per simulated microsecond of calibration.**
   Cause: every timepoint evaluates ~1,500 PSP transistors and ~700 rppd, and each
   CAL_CLK edge costs several timepoints; reltol 1e-4 and the XSPICE truncation
