@@ -31,143 +31,50 @@
 *   SEL 01 readiness B:  P = H2,          N = T48 (0.48 VREF)
 *   SEL 10 step 1:       P = RREF,        N = Q1
 *   SEL 11 step 2:       P = H2,          N = M
-* Gate drivers: static lv CMOS from the VDD-level bits; PD gates = bit & enable
-* (NAND + inverter), PU gates = NAND(bit, ENB) (low = on).
+* Gate drivers: one leaf cell, gate_drv.sp (a NAND and an inverter), for every
+* gate net: PD gates = bit & enable (its inverter output), PU gates =
+* NAND(bit, ENB) (its NAND output, low = on), and the select decode. The input
+* select is nine transmission gates, tgate.sp.
 .include leg_pu.sp
 .include leg_pd.sp
+.include gate_drv.sp
+.include tgate.sp
 .subckt replica VDRV VSS VDD VREF RREF CD0 CD1 CD2 CD3 CD4 CD5 CD6 CU0 CU1 CU2 CU3 CU4 CU5 CU6 ENA ENB SEL0 SEL1 SWAP EN INP INN
 
 * ---------------- gate drivers ----------------
-* base gates: ENA -> GA_B (buffer), ENB -> GB_B (buffer), ENB -> GP_B (inverted)
-XMENAIN ENA_N ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMENAIP ENA_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGABN GA_B ENA_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGABP GA_B ENA_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMENBIN ENB_N ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMENBIP ENB_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGBBN GB_B ENB_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGBBP GB_B ENB_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGPBN GP_B ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGPBP GP_B ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* one gate_drv each (Y = A & B, YB = !(A & B)); unused outputs stay open
+* base gates: GA_B = ENA, GB_B = ENB (Y), GP_B = !ENB (YB); B at VDD
+XGA_B ENA VDD GA_B ga_b_n VDD VSS gate_drv
+XGB_B ENB VDD GB_B gb_b_n VDD VSS gate_drv
+XGP_B ENB VDD gp_b_p GP_B VDD VSS gate_drv
 * bit 0: PD_A gate GA0 = CD0 & ENA, PD_B gate GB0 = CD0 & ENB, PU_B gate GP0 = !(CU0 & ENB)
-XMNA0N1 GA0_N CD0 na0_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA0N2 na0_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA0P1 GA0_N CD0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA0P2 GA0_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA0N GA0 GA0_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA0P GA0 GA0_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB0N1 GB0_N CD0 nb0_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB0N2 nb0_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB0P1 GB0_N CD0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB0P2 GB0_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB0N GB0 GB0_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB0P GB0 GB0_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP0N1 GP0 CU0 np0_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP0N2 np0_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP0P1 GP0 CU0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP0P2 GP0 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGA0 CD0 ENA GA0 ga0_n VDD VSS gate_drv
+XGB0 CD0 ENB GB0 gb0_n VDD VSS gate_drv
+XGP0 CU0 ENB gp0_p GP0 VDD VSS gate_drv
 * bit 1: PD_A gate GA1 = CD1 & ENA, PD_B gate GB1 = CD1 & ENB, PU_B gate GP1 = !(CU1 & ENB)
-XMNA1N1 GA1_N CD1 na1_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA1N2 na1_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA1P1 GA1_N CD1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA1P2 GA1_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA1N GA1 GA1_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA1P GA1 GA1_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB1N1 GB1_N CD1 nb1_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB1N2 nb1_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB1P1 GB1_N CD1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB1P2 GB1_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB1N GB1 GB1_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB1P GB1 GB1_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP1N1 GP1 CU1 np1_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP1N2 np1_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP1P1 GP1 CU1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP1P2 GP1 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGA1 CD1 ENA GA1 ga1_n VDD VSS gate_drv
+XGB1 CD1 ENB GB1 gb1_n VDD VSS gate_drv
+XGP1 CU1 ENB gp1_p GP1 VDD VSS gate_drv
 * bit 2: PD_A gate GA2 = CD2 & ENA, PD_B gate GB2 = CD2 & ENB, PU_B gate GP2 = !(CU2 & ENB)
-XMNA2N1 GA2_N CD2 na2_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA2N2 na2_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA2P1 GA2_N CD2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA2P2 GA2_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA2N GA2 GA2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA2P GA2 GA2_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB2N1 GB2_N CD2 nb2_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB2N2 nb2_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB2P1 GB2_N CD2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB2P2 GB2_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB2N GB2 GB2_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB2P GB2 GB2_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP2N1 GP2 CU2 np2_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP2N2 np2_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP2P1 GP2 CU2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP2P2 GP2 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGA2 CD2 ENA GA2 ga2_n VDD VSS gate_drv
+XGB2 CD2 ENB GB2 gb2_n VDD VSS gate_drv
+XGP2 CU2 ENB gp2_p GP2 VDD VSS gate_drv
 * bit 3: PD_A gate GA3 = CD3 & ENA, PD_B gate GB3 = CD3 & ENB, PU_B gate GP3 = !(CU3 & ENB)
-XMNA3N1 GA3_N CD3 na3_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA3N2 na3_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA3P1 GA3_N CD3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA3P2 GA3_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA3N GA3 GA3_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA3P GA3 GA3_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB3N1 GB3_N CD3 nb3_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB3N2 nb3_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB3P1 GB3_N CD3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB3P2 GB3_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB3N GB3 GB3_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB3P GB3 GB3_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP3N1 GP3 CU3 np3_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP3N2 np3_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP3P1 GP3 CU3 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP3P2 GP3 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGA3 CD3 ENA GA3 ga3_n VDD VSS gate_drv
+XGB3 CD3 ENB GB3 gb3_n VDD VSS gate_drv
+XGP3 CU3 ENB gp3_p GP3 VDD VSS gate_drv
 * bit 4: PD_A gate GA4 = CD4 & ENA, PD_B gate GB4 = CD4 & ENB, PU_B gate GP4 = !(CU4 & ENB)
-XMNA4N1 GA4_N CD4 na4_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA4N2 na4_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA4P1 GA4_N CD4 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA4P2 GA4_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA4N GA4 GA4_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA4P GA4 GA4_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB4N1 GB4_N CD4 nb4_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB4N2 nb4_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB4P1 GB4_N CD4 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB4P2 GB4_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB4N GB4 GB4_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB4P GB4 GB4_N VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP4N1 GP4 CU4 np4_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP4N2 np4_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNP4P1 GP4 CU4 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP4P2 GP4 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGA4 CD4 ENA GA4 ga4_n VDD VSS gate_drv
+XGB4 CD4 ENB GB4 gb4_n VDD VSS gate_drv
+XGP4 CU4 ENB gp4_p GP4 VDD VSS gate_drv
 * bit 5: PD_A gate GA5 = CD5 & ENA, PD_B gate GB5 = CD5 & ENB, PU_B gate GP5 = !(CU5 & ENB)
-XMNA5N1 GA5_N CD5 na5_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA5N2 na5_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA5P1 GA5_N CD5 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA5P2 GA5_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA5N GA5 GA5_N VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA5P GA5 GA5_N VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNB5N1 GB5_N CD5 nb5_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB5N2 nb5_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB5P1 GB5_N CD5 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB5P2 GB5_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB5N GB5 GB5_N VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGB5P GB5 GB5_N VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNP5N1 GP5 CU5 np5_s VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP5N2 np5_s ENB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP5P1 GP5 CU5 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNP5P2 GP5 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGA5 CD5 ENA GA5 ga5_n VDD VSS gate_drv
+XGB5 CD5 ENB GB5 gb5_n VDD VSS gate_drv
+XGP5 CU5 ENB gp5_p GP5 VDD VSS gate_drv
 * bit 6: PD_A gate GA6 = CD6 & ENA, PD_B gate GB6 = CD6 & ENB, PU_B gate GP6 = !(CU6 & ENB)
-XMNA6N1 GA6_N CD6 na6_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA6N2 na6_s ENA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA6P1 GA6_N CD6 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA6P2 GA6_N ENA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA6N GA6 GA6_N VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA6P GA6 GA6_N VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNB6N1 GB6_N CD6 nb6_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB6N2 nb6_s ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB6P1 GB6_N CD6 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB6P2 GB6_N ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGB6N GB6 GB6_N VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGB6P GB6 GB6_N VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNP6N1 GP6 CU6 np6_s VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP6N2 np6_s ENB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP6P1 GP6 CU6 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNP6P2 GP6 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGA6 CD6 ENA GA6 ga6_n VDD VSS gate_drv
+XGB6 CD6 ENB GB6 gb6_n VDD VSS gate_drv
+XGP6 CU6 ENB gp6_p GP6 VDD VSS gate_drv
 * ---------------- PDA ----------------
 * base: 16 legs
 XPDA_B00 VSS GA_B RREF leg_pd
@@ -402,52 +309,27 @@ XRV23 b10 b11 VSS rhigh w=0.5u l=20u
 XRV24 b11 vb_sw VSS rhigh w=0.5u l=20u
 XMVSW vb_sw EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---------------- input select ----------------
-* decode: S10 = SEL1 & !SEL0 (P = RREF, else H2); N = Q1 if !SEL0, T48 if SEL 01, M if SEL 11
-XMS0IN SEL0_N SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS0IP SEL0_N SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS1IN SEL1_N SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS1IP SEL1_N SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSWIN SWAP_N SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSWIP SWAP_N SWAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD10N1 S10_N SEL1 d10_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD10N2 d10_s SEL0_N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD10P1 S10_N SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD10P2 S10_N SEL0_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD10IN S10 S10_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD10IP S10 S10_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD01N1 S01_N SEL1_N d01_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD01N2 d01_s SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD01P1 S01_N SEL1_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD01P2 S01_N SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD01IN S01 S01_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD01IP S01 S01_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD11N1 S11_N SEL1 d11_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD11N2 d11_s SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD11P1 S11_N SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD11P2 S11_N SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD11IN S11 S11_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD11IP S11 S11_N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* P mux
-XMTPRN RREF S10 P VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTPRP RREF S10_N P VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTPHN H2 S10_N P VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTPHP H2 S10 P VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* decode (gate_drv): S10 = SEL1 & !SEL0 (P = RREF, else H2); N = Q1 if !SEL0,
+* T48 if SEL 01, M if SEL 11; each select with its complement; SEL0 and SWAP
+* buffered with theirs
+XGS0  SEL0 VDD SEL0_B SEL0_N VDD VSS gate_drv
+XGS1  SEL1 VDD sel1_b SEL1_N VDD VSS gate_drv
+XGSW  SWAP VDD SWAP_B SWAP_N VDD VSS gate_drv
+XGS10 SEL1 SEL0_N S10 S10_N VDD VSS gate_drv
+XGS01 SEL1_N SEL0 S01 S01_N VDD VSS gate_drv
+XGS11 SEL1 SEL0 S11 S11_N VDD VSS gate_drv
+* P mux (tgate A B C CB)
+XTPR RREF P S10 S10_N VDD VSS tgate
+XTPH H2 P S10_N S10 VDD VSS tgate
 * N mux
-XMTNQN Q1 SEL0_N N VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNQP Q1 SEL0 N VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNTN T48 S01 N VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNTP T48 S01_N N VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNMN M S11 N VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTNMP M S11_N N VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* swap
-XMTSPPN P SWAP_N INP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSPPP P SWAP INP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSNNN N SWAP_N INN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSNNP N SWAP INN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSPNN P SWAP INN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSPNP P SWAP_N INN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSNPN N SWAP INP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTSNPP N SWAP_N INP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTNQ Q1 N SEL0_N SEL0_B VDD VSS tgate
+XTNT T48 N S01 S01_N VDD VSS tgate
+XTNM M N S11 S11_N VDD VSS tgate
+* swap: straight P to INP and N to INN, swapped P to INN and N to INP
+XTSPP P INP SWAP_N SWAP_B VDD VSS tgate
+XTSNN N INN SWAP_N SWAP_B VDD VSS tgate
+XTSPN P INN SWAP_B SWAP_N VDD VSS tgate
+XTSNP N INP SWAP_B SWAP_N VDD VSS tgate
 * wire loads
 XCVD VDRV VSS cparasitic c=50f
 XCRR RREF VSS cparasitic c=30f

@@ -36,7 +36,8 @@ reference and one for the pull-up against the calibrated pull-down, each run str
 and with the comparator's inputs swapped, averaged, plus half an LSB.
 
 Files: `analog/` (one subcircuit a file: leg_pu, leg_pd, leg_array, predriver,
-splitter, replica, comparator, err_amp, bias, regulator, tx_analog; heltra_io is the
+splitter, replica with its leaf cells gate_drv and tgate, comparator, err_amp, bias,
+regulator, tx_analog; heltra_io is the
 logic's boundary in d_cosim, heltra_tx the whole IP), `rtl/` (heltra_cal, heltra_ctrl,
 heltra_logic), `benches/` (ngspice decks and the measurement scripts eye.py, cal.py),
 `tools/` (table, stimulus and rating-check generators), `signoff/` (sign-off
@@ -92,7 +93,11 @@ skew 2.2 ps, DIN to output 301 ps, predrivers and splitter 9.05 mW; at ss_hot
 missed), at ff_cold 27.7/33.7 ps and 5.3 ps. leg: 33.8 (pull-down) and 34.0
 (pull-up) legs for 50 ohm at tt, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; array
 output capacitance 560 fF at tt. comp at tt: decision 49.9 ns, offset 0.024 mV,
-29.4 uA from VDDA.
+29.4 uA from VDDA. replica (both steps in DC on the replica alone, comparator as
+load): step 1 crosses at 33.80 legs at tt (37.17 ss_cold, 37.94 ss_hot, 30.33
+ff_cold), step 2 at 34.02 (38.62, 39.06, 29.50), 4.3-5.4 and 2.7-4.0 mV per leg at
+the comparator; quarter and half legs 0.257-0.260 and 0.505-0.509 legs; the
+comparator's input settles to 50 uV 2.6-12.6 ns after a code step.
 
 **Run time** (the CI run above, 8 cores, several runs at once, one ngspice thread
 each): `.ci/run` 1247 s (20.8 min) wall, of which the `signoff run` 1225 s; per

@@ -98,3 +98,32 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
 - **Parallel `signoff sim` of one bench at two corners refused the second.** Cause:
   both use build/signoff/heltra.sim.BENCH. Fix: one corner per bench at a time, or
   `--out` (a working rule, not a design fault).
+- **Replica bench: singular matrices, and no run ever finished.** Seen in
+  benches/replica.sp in its first form (one `op` per code, 259 in all, pins on ideal
+  sources) at tt and ss_cold: nearly every operating point failed ngspice's plain
+  Newton and fell back to gmin stepping, and the failed tries reported singular
+  pivots at nodes that only rppd and rhigh touch (the quarter- and half-leg series
+  nodes, the divider taps, the readiness divider's taps, the resistors' internal
+  nodes) with thousands of the resistor model's vmax warnings. Cause: each `op`
+  starts Newton from 0 V, and from there plain Newton does not converge through the
+  static CMOS stages between a pin and a leg or select gate (a bare chain of kit
+  inverters needs gmin stepping from four or five stages on, at tt and ff_cold); the
+  readiness divider was not the cause (the same points without it went singular as
+  often). What voided the run was the control script: each figure was written as
+  `let const.NAME` after an `op` whose plot was then destroyed, ngspice refused it
+  ("no such variable"), and an ngspice error voids a run. Fix: each step is one DC
+  transfer curve of a code index whose points start from the point before (itl2
+  200: at 50, 61 of them fell back to gmin stepping at ss_hot), every figure is
+  echoed from the plot that made it, and the seven fresh operating points
+  (readiness, each sweep's and transient's first point) start with gmin stepping
+  (noopiter). The bench drives the pins through copies of the logic's output buffer
+  and loads INP/INN with the comparator; ~40 s a corner at tt, ss_cold, ss_hot,
+  ff_cold, no singular pivot at tt and ss_hot, two or three at the first point of a
+  sweep at ss_cold and ff_cold (inside gmin stepping, which then converges).
+- **Replica bench at ff_cold: one readiness point moved 0.25 mV with the solver's
+  path (open, no design consequence).** With plain Newton tried first, the straight
+  readiness-B point (H2 against T48, 340 kohm Thevenin) came out 17.85 mV against
+  17.60 mV swapped; starting with gmin stepping, or with a 0 V source in series with
+  INN (it read 0 A), both read 17.60 mV. Cause not found; 0.25 mV is 1.4% of the
+  17.6 mV readiness margin. The bench starts every operating point with gmin
+  stepping (above).
