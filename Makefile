@@ -2,17 +2,21 @@
 #   make        the main job: the whole circuit at typical (the top bench: reset,
 #               calibration with the logic in d_cosim, PRBS7 at 5 Gb/s), ~5 min
 #   make test   what CI runs: tables, generated files current, the logic's test,
-#               unit tests, the whole sign-off, the pending list
+#               unit tests, the leg array's GDS, the whole sign-off (the leg
+#               array's block configuration, then the IP's), the pending list
+#   make gds    the leg array's layout, build/gds/leg_array.gds (not committed)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/heltra.toml
+# a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test unit signoff test clean
+.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test clean
 
 all: main
 
-main: logic
+main: logic gds
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
 # the calibration logic: the d_cosim image the cal and top benches load
@@ -21,6 +25,18 @@ logic: build/logic/heltra_logic.vvp
 build/logic/heltra_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ -s heltra_logic $(LOGIC_RTL)
+
+# the leg array (one output): the kit's PCells made by KLayout, placed and wired by gdstk
+gds: build/gds/leg_array.gds
+build/gds/leg_devices.gds: layout/devices.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/devices.py $@
+build/gds/leg_array.gds: layout/leg_array.py build/gds/leg_devices.gds
+	$(PYTHON) layout/leg_array.py build/gds/leg_devices.gds $@
+
+# the committed picture of the layout (KLayout's module renders it)
+layout-png: gds
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/leg_array.gds doc/leg_array.png
 
 # the logic's self-checking Icarus test
 logic-test:
@@ -44,7 +60,8 @@ ratings:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic gds
+	$(SIGNOFF) run signoff/leg_array.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: tables stimuli ratings logic logic-test unit signoff

@@ -8,28 +8,14 @@
 *        OUT   the pad
 *        PG0..PG5  pull-up gate nets (low = on), from the predriver
 *        NG0..NG5  pull-down gate nets (high = on), from the predriver
+* This is the schematic that the drawn array (layout/leg_array.py, `make gds`) is
+* matched against; it holds no wire loads. Every bench simulates the extracted
+* array (signoff/leg_array.toml: DRC, LVS, capacitance extraction), which carries
+* the wires. The layout's two dummy legs (one at each row end, every terminal
+* shorted to VDRV or VSS) are not written here: LVS drops shorted devices.
 .include leg_pu.sp
 .include leg_pd.sp
 .subckt leg_array VDRV VSS OUT PG0 PG1 PG2 PG3 PG4 PG5 NG0 NG1 NG2 NG3 NG4 NG5
-* Estimated wire loads for a plan of two rows (pull-up, pull-down) of 47 legs at
-* ~4.5 um pitch (~210 um) with OUT down the middle, ~0.15 fF/um of metal:
-* OUT bus 210 um plus ~60 um to the pad
-XCOUT OUT VSS cparasitic c=40f
-* VDRV strap along the pull-up row (the rail's cmim decoupling sits beside it)
-XCVDRV VDRV VSS cparasitic c=35f
-* gate nets: the group's run along its row plus ~50 um from the predriver
-XCPG0 PG0 VSS cparasitic c=20f
-XCPG1 PG1 VSS cparasitic c=8f
-XCPG2 PG2 VSS cparasitic c=9f
-XCPG3 PG3 VSS cparasitic c=11f
-XCPG4 PG4 VSS cparasitic c=14f
-XCPG5 PG5 VSS cparasitic c=20f
-XCNG0 NG0 VSS cparasitic c=20f
-XCNG1 NG1 VSS cparasitic c=8f
-XCNG2 NG2 VSS cparasitic c=9f
-XCNG3 NG3 VSS cparasitic c=11f
-XCNG4 NG4 VSS cparasitic c=14f
-XCNG5 NG5 VSS cparasitic c=20f
 * ---- pull-up legs ----
 * group 0: 16 leg(s)
 XU0_00 VDRV VSS PG0 OUT leg_pu

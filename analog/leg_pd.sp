@@ -4,7 +4,8 @@
 *        G    gate from the predriver's NG net (high = leg on)
 *        OUT  pad side of the leg
 * One leg is ~1.69 kohm at tt (V/I at the driven low level 0.218 V): 34 legs in
-* parallel make 50 ohm; 30.3 at ff_cold, 37.9 at ss_hot (a scratch DC sweep of one leg; the leg bench, benches/leg.sp, gives 33.8 legs at tt).
+* parallel make 50 ohm. The leg bench (benches/leg.sp, count_dn, on the extracted
+* array): 33.8 legs at tt, 37.2 at ss_cold, 37.9 at ss_hot, 30.3 at ff_cold.
 .subckt leg_pd VSS G OUT
 * switch, 8 um in 2 fingers of 4 um: 79 ohm at tt (~5% of the leg). It drifts
 * +55% from 0 C/1.32 V to 85 C/1.08 V, which moves the leg by 3.5%; 6 um gave

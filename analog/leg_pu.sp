@@ -5,8 +5,9 @@
 *        G     gate from the predriver's PG net (low = leg on)
 *        OUT   pad side of the leg
 * One leg is ~1.69 kohm at tt (V/I at the driven high level 0.653 V): 34 legs in
-* parallel make 50 ohm (the leg bench, benches/leg.sp: 34.0 legs at tt, 29.6 at
-* ff_cold, 39.0 at ss_hot; held-code drift 1.4% at tt).
+* parallel make 50 ohm. The leg bench (benches/leg.sp, count_up, on the extracted
+* array): 34.0 legs at tt, 38.6 at ss_cold, 39.0 at ss_hot, 29.6 at ff_cold, inside
+* the 16..47 range with >= 8 legs to spare; held-code drift 1.4% at tt.
 .subckt leg_pu VDRV VSS G OUT
 * switch, 10 um in 2 fingers of 5 um: ~340 ohm at tt by scaling the 16 um
 * switch's 211 ohm (~20% of the leg). Its VSG is VDRV, not VDD, so only

@@ -1,7 +1,7 @@
 * tx_analog: the whole Heltra transmit driver on transistors, both outputs.
 * Parent cell: it holds only instances and wire loads; decks .include it, and the
-* sign-off netlist supplies the leaf cells (leg_pu, leg_pd, predriver, splitter,
-* comparator, err_amp, bias).
+* sign-off netlist supplies the leaf cells (leg_array, extracted from its layout;
+* leg_pu, leg_pd, predriver, splitter, comparator, err_amp, bias).
 *
 * Ports
 *  VDD VSS        1.2 V supply (pre-drivers, comparator output, pass-device drain)
@@ -16,7 +16,6 @@
 *  CD0..6 CU0..6  replica codes in quarter legs (pull-down, pull-up)
 *  ENA ENB SEL0 SEL1 SWAP CMPEN   replica and comparator control from heltra_cal
 *  CMP            comparator decision to heltra_cal
-.include leg_array.sp
 .include replica.sp
 .include regulator.sp
 .subckt tx_analog VDD VSS VDDA VREF IBIAS VDRV RREF DIN TXP TXN

@@ -3,9 +3,9 @@
 
 A command bench (one run per corner and per mismatch sample). It writes two ngspice
 decks in $SIGNOFF_DIR, each from the sign-off header (models, corner, seed), the
-netlist (the leaf cells), the parent cells (analog/heltra_io, leg_array, replica,
-regulator, tx_analog, their .include lines dropped: the leaves come from the
-netlist), benches/cal_circuit.sp (the bench) and a control file:
+netlist (the leaf cells, with the extracted leg_array), the parent cells
+(analog/heltra_io, replica, regulator, tx_analog, their .include lines dropped:
+the leaves come from the netlist), benches/cal_circuit.sp (the bench) and a control file:
   1. cal_tran.sp: a transient from RST_N low until one cycle after the logic
      (Icarus in d_cosim) reports CAL_DONE; tx_analog without its output path
      (splitter, predrivers, main arrays: off during the calibration, and twice
@@ -46,7 +46,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ARRAYS = ("up_p", "up_n", "dn_p", "dn_n")
 TARGET = 50.0
 CODES = range(32)
-PARENTS = ("heltra_io", "leg_array", "replica", "regulator", "tx_analog")
+PARENTS = ("heltra_io", "replica", "regulator", "tx_analog")
 # tx_analog's output path: left out of the calibration run, last in the sweep run
 OUTPUT_PATH = ("XSPL", "XPREP", "XPREN", "XARRP", "XARRN", "XCWP", "XCWN", "XCPP", "XCPN")
 SAME_V = 20e-6    # two runs of one sample: the same rail and taps within 20 uV

@@ -1,7 +1,7 @@
 * cal_circuit: the cal bench's circuit for both of its runs (benches/cal.py).
-* cal.py writes two decks, each from the sign-off header, the leaf cells, the
-* parent cells (heltra_io, leg_array, replica, regulator, tx_analog; their
-* .include lines dropped), this file and a control file:
+* cal.py writes two decks, each from the sign-off header, the leaf cells (the
+* leg array extracted from its layout), the parent cells (heltra_io, replica,
+* regulator, tx_analog; their .include lines dropped), this file and a control file:
 *   cal_tran.sp  the calibration: a transient from RST_N low to CAL_DONE with
 *                the logic in d_cosim. In tx_analog cal.py leaves out the
 *                output path (splitter, both predrivers, both leg arrays and

@@ -42,7 +42,6 @@ Heltra drift: impedance after calibration when the die warms and VDD falls
 * tcheck_up_pct, tcheck_dn_pct (their change from 0 C to 85 C).
 .include ../analog/bias.sp
 .include ../analog/regulator.sp
-.include ../analog/leg_array.sp
 
 * ---- supplies: VSUP is set by the control block (1.32 V or 1.08 V); v(vdd) is
 * the chip's pin

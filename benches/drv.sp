@@ -23,7 +23,6 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  swing_mvppd             differential peak-to-peak, settled, at the ends of the
 *                          four-bit runs
 *  din_edge_ps             20-80% edge of DIN at the splitter input
-.include ../analog/leg_array.sp
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}

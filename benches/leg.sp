@@ -1,5 +1,7 @@
 Heltra leg array: output impedance against code, drift after calibration, output capacitance
-* One leg_array alone, gates held by static bench levels (legs on or off).
+* One leg_array alone, gates held by static bench levels (legs on or off). The
+* array is the one sign-off supplies: extracted from its layout (layout/leg_array.py),
+* its wires' capacitance included.
 * The pad sees the driven level into 100 ohm differential as its Thevenin
 * equivalent: 50 ohm (half the termination) to the common mode VDRV/2.
 * Z is V/I at the driven level: pull-down V(OUT)/I, pull-up (VDRV-V(OUT))/I.
@@ -9,7 +11,6 @@ Heltra leg array: output impedance against code, drift after calibration, output
 * (one code held, 85 C/1.08 V against 0 C/1.32 V), cout_ff (pad capacitance from
 * an AC run at 2.5 GHz, the Nyquist frequency of 5 Gb/s, output driven low at
 * the calibration code 18).
-.include ../analog/leg_array.sp
 
 VDD  vdd 0 {vdd}
 * driver rail from a bench source at the regulated level

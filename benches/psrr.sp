@@ -32,7 +32,6 @@ Heltra PSRR: 1.2 V supply to the driver rail at 1 MHz, output held in each stati
 * z_up_ohm, z_dn_ohm (at the picks), psrr_db.
 .include ../analog/bias.sp
 .include ../analog/regulator.sp
-.include ../analog/leg_array.sp
 
 * ---- supplies: VDD carries the AC stimulus; v(vdd) is the chip's pin
 VSUP vsup 0 {vdd} ac 1
