@@ -36,7 +36,7 @@ build/gds/leg_array.gds: layout/leg_array.py build/gds/leg_devices.gds
 
 # the committed picture of the layout (KLayout's module renders it)
 layout-png: gds
-	$(KLAYOUT_PYTHON) layout/render.py build/gds/leg_array.gds doc/leg_array.png
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/leg_array.gds doc
 
 # the logic's self-checking Icarus test
 logic-test:
