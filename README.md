@@ -9,8 +9,10 @@ SystemVerilog search.
 **State: first cut of the whole circuit on transistors (schematic).** It calibrates
 itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners, and meets
 every binding row that has a bench; device-rating rows of the start-up benches are
-missed at ff_cold, and the model, the logic's flow and the layout are not built (see
-the table). What is not met or not built is listed in `signoff/pending`, which CI
+missed at ff_cold, and the model and the logic's flow are not built (see the table).
+The leg array is drawn (layout/leg_array.py, signed off as a block by
+signoff/leg_array.toml) and every bench now simulates its extraction on both
+outputs; the table below is still the schematic's run. What is not met or not built is listed in `signoff/pending`, which CI
 prints.
 
 ## Block diagram
@@ -39,13 +41,15 @@ Files: `analog/` (one subcircuit a file: leg_pu, leg_pd, leg_array, predriver,
 splitter, replica, comparator, err_amp, bias, regulator, tx_analog; heltra_io is the
 logic's boundary in d_cosim, heltra_tx the whole IP), `rtl/` (heltra_cal, heltra_ctrl,
 heltra_logic), `benches/` (ngspice decks and the measurement scripts eye.py, cal.py),
-`tools/` (table, stimulus and rating-check generators), `signoff/` (sign-off
+`layout/` (the leg array's drawing scripts), `tools/` (table, stimulus and
+rating-check generators), `signoff/` (sign-off
 configuration, locked limits, pending list), `tests/` (pytest, and the logic's Icarus
 test), `doc/` (design review table, failure notes).
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet). Run: `.ci/run` on a
+Every figure in the table is from the schematic (before the leg array was drawn;
+the extracted array's figures so far are under "Leg array layout" below). Run: `.ci/run` on a
 clean clone of this tree (its `signoff run signoff/heltra.toml`), on this machine,
 2026-12-22, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C; ss_hot: ss,
 1.08 V, 3.0 V, 85 C; ff_cold: ff, 1.32 V, 3.6 V, 0 C), mismatch rows at tt with 8
@@ -105,6 +109,31 @@ budget (DR9): top 4 x 4 + cal 12 x 6 + startup 4 x 3.5 + startup_late 4 x 7 + to
 4 x 1.2 + psrr, drift, loop 4 x 1.2 = ~140 CPU-min, ~21 min on 8 cores before the
 model, the flow and the layout; the cal bench's transient is the line to cut next.
 
+## Leg array layout
+
+![leg array](doc/leg_array.png)
+
+One output's array (doc/leg_array.png; doc/leg_array_centre.png shows columns
+21..27): 47 pull-up legs over 47 pull-down legs at a 3 um pitch, a dummy leg at
+each row end (all terminals shorted), the OUT bus between the rows, M2 rail straps
+over the switches, tap strips, and one M3 gate bus a group fed at the centre; each
+code group's legs are mirrored about the centre leg and interleaved with the base.
+`make gds` builds it: layout/devices.py makes the four devices from the kit's
+PCells (KLayout), layout/leg_array.py places and wires them (gdstk). 148.2 x 57.4 um
+(8,507 um2). `signoff run signoff/leg_array.toml`: DRC clean, LVS match, extraction,
+the leg counts at tt, ff_cold and ss_hot, and the layout fault (a gate riser slip,
+caught by LVS): SIGNOFF PASS in 8 s.
+
+On the extracted array (`signoff sim signoff/heltra.toml BENCH --corner C`, each run
+alone): leg: 33.8/34.0 legs (pull-down/pull-up) for 50 ohm at tt, 37.2/38.6 at
+ss_cold, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; output capacitance 644 fF at tt
+(648, 651, 639; budget 800 fF; the schematic without wire loads 520 fF). drv at tt:
+gate edges 33.8/43.2 ps, TXP/TXN skew 6.0 ps (budget 5 ps: missed, pending), 8.39
+mW. cal at tt: codes 18/18, z_up 50.04 ohm, z_dn 49.73 ohm, cal_code 0, swing 0.872
+V. top at tt: 0 bit errors, eye 0.950 of the DC swing, 16.2 mW, rail ripple 41 mVpp,
+5.4 min. The other corners and benches on the extracted array wait for the next
+whole run.
+
 ## Set-up
 
 Two commands do all the set-up, from the project's root on a machine with the kit
@@ -113,7 +142,8 @@ command:
 
     make          # the main job: the whole circuit at typical (top bench), ~6 min
     make test     # what CI runs: tables, generated files, the logic's test, unit
-                  # tests, the whole sign-off (all benches, all corners), pending list
+                  # tests, the leg array's GDS, the whole sign-off (the leg array's
+                  # block configuration, then all benches at all corners), pending list
 
 `.ci/run` installs what it uses (Debian and PyPI packages) and runs `make test`.
 

@@ -15,7 +15,11 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   benches/leg.sp at tt. Cause: the budget was wrong; 94 legs' rppd bodies and switch
   junctions are ~0.68 pF on the schematic. Fix: the architecture's output-pole budget
   now reads 25 ohm x (0.5 pF pad + <= 0.8 pF array) <= 33 ps; the eye at tt is 0.93
-  of the DC swing (top bench).
+  of the DC swing (top bench). Closed on the drawn array: the extracted array's
+  output capacitance is 644 fF at tt (648 ss_cold, 651 ss_hot, 639 ff_cold; leg
+  bench, cout_ff, code 18 driven low), against 520 fF for the schematic without
+  wire loads (leg bench --schematic, tt). The eye at tt with the extracted array
+  on both outputs is 0.950 of the DC swing (top bench; 0 bit errors).
 - **Logic: a 44-bit d_cosim output vector stayed at 0 (a 33-bit one hung ngspice).**
   Cause: ivlng carries one 32-bit word per port. Fix: rtl/heltra_logic.sv has two
   output ports, o_hi[43:32] and o_lo[31:0], listed in one bracket in the same order.
@@ -98,3 +102,31 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
 - **Parallel `signoff sim` of one bench at two corners refused the second.** Cause:
   both use build/signoff/heltra.sim.BENCH. Fix: one corner per bench at a time, or
   `--out` (a working rule, not a design fault).
+- **Leg array layout, first DRC: 8 errors M2.c1 (Via1 endcap in Metal2) on the
+  pull-down dummies.** Cause: the M2 strap that shorts a dummy rppd's two heads was
+  drawn from the first head to the second, which lies below it in the pull-down
+  row, so the strap missed both vias. Fix: the strap spans the lower to the upper
+  head in either row (layout/leg_array.py); DRC clean.
+- **Leg array layout: gate buses the full row long put 28 fF of wire on the 1-leg
+  group's PG1 (estimate 8 fF), and 12 fF between neighbouring buses 0.5 um apart.**
+  Seen in `signoff extract`. Fix: each bus only spans its group's legs and is fed
+  and labelled at the centre column (the 1-leg group's is a stub), the 16-leg
+  groups' buses lie nearest the rows so fewest risers cross other buses, and buses
+  are 1 um apart: extracted wire on PG0..PG5 28.8, 2.1, 9.2, 15.8, 22.6, 31.8 fF
+  (NG0..NG5 26.7, 1.9, 9.0, 15.2, 21.4, 29.5 fF).
+- **Extracted array: transients 4.5x as slow a timepoint.** The drv bench at tt
+  took 6.6 min against 1.4 min on the schematic, the top bench 13.3 min at tt.
+  Cause: the extraction keeps each rppd body as a floating net (98 of them, only
+  coupling capacitors, tied to ground by 1e15 ohm); with the body-to-body couplings
+  ngspice's solve slowed per point (the timepoints were the same; in hand-run
+  copies of the drv deck, dropping those couplings, or tying the floating nets by
+  1 Gohm, brought the speed back). Fix: `rshunt=1e12` in the configurations'
+  ngspice options (1 pA/V from every node): drv 1.4 min at tt with its figures
+  unchanged; top 5.4 min at tt, eye and power within 0.01% of the run without it.
+- **TXP/TXN skew 6.0 ps at tt on the extracted array, against the 5 ps budget
+  (open).** Seen in the drv bench at tt: 2.2 ps on the schematic. The extracted
+  array's gate nets switch faster (PG/NG edges 33.8/43.2 ps at tt against
+  40.1/46.0 ps on the schematic), which moves the pull-up/pull-down balance the
+  predriver's final stages were skewed for on the schematic. Not yet fixed: the
+  predriver is to be rebalanced on the extracted array (signoff/pending,
+  drv_budgets). The eye at tt is 0.950 with it (top bench).
