@@ -3,46 +3,65 @@
 *        EN       VDD-level enable, high = on; low = no current, OUT low
 *        OUT      VDD CMOS decision, high when V(INP) > V(INN)
 *        VDDA     3.0-3.6 V auxiliary rail (front end, sg13_hv only)
-*        VDD      1.08-1.32 V rail (output stage, lv devices)
+*        VDD      1.08-1.32 V rail (enable, output gate, cascode gates; sg13_hv)
+*        VDRV     the regulated 0.87 V driver rail (the lv decision stages)
 *        VSS      ground
 *        BP       PMOS gate bias from the bias block: an sg13_hv_pmos w=2u l=2u
 *                 with source at VDDA and gate at BP carries 10 uA
 * Structure: hv PMOS pair (bulk on its own tail) into an hv NMOS mirror; its
 * output OUT1 stays below the tail node (Vin + VSG, < 1.8 V), so no hv device
-* and no lv gate sees more than its rating (DR5). OUT1 drives an hv NMOS common
-* source stage whose load is an lv PMOS current source on VDD: the hand-off to
-* VDD. Then lv inverters and a NAND with EN to OUT.
+* sees more than its rating (DR5). OUT1 drives an hv NMOS common source stage
+* whose load is an lv PMOS current source on VDRV; two lv inverters on VDRV
+* square the decision, and an hv NOR with ENB on VDD makes OUT.
+* Rails of the lv devices: every lv gate here swings on VDRV (0.87 V), so a
+* switching edge's overshoot stays far below the lv rating (VDD's upper end,
+* 1.32 V). In the first cut the lv stages ran on VDD: at ff_cold VDD is 1.32 V
+* itself, and the startup bench put 1.35 V on lv gates (the Miller overshoot of
+* each CMOS edge past its rail; EN from the logic's buffer; X2 kicked above VDD
+* when its off clamp let go). EN and every VDD-level node meet hv gates only.
 * Power-down: a top switch (hv PMOS, XMSW) cuts the VDDA supply of the tail and
-* of the VDD-bias branch. Its gate CTL is pulled to VDDA by a 2.5 uA hv PMOS
-* source when EN is low, and to one NMOS VGS (~0.9 V) when EN is high, so the
-* switch's VSG stays <= VDDA - 0.6 V (< 3.3 V at VDDA 3.6 V). The pull-down
-* stack has a cascode with its gate at VDD, so the EN-gated device sees at most
-* VDD - VT.
-* Off state: no node floats, no DC path. TAIL, D1, OUT1 and NBV are held at VSS,
-* TC and BC at VDD (NMOS clamps gated by P1, which sits at CTL - VT ~2.3-3.0 V
-* when off and near VSS when on), P2, X5, X2 and PBV at VDD, NA at VSS. Only VA
-* (about BP + VT, held by the tail device) and P1 are set by a device at the
-* edge of conduction. Without the clamps, an op with EN low in a deck with the
-* regulator and two leg arrays fell back to source stepping (tt, ss_hot,
-* ff_cold); with them it does not (tt, ss_cold, ss_hot, ff_cold).
+* of the bias branch. Its gate CTL is pulled to VDDA by a 2.5 uA hv PMOS source
+* when EN is low, and to one PMOS VSG (~1 V) when EN is high, so the switch's
+* VSG stays <= VDDA - 0.6 V (< 3.3 V at VDDA 3.6 V). The pull-down stack has a
+* cascode with its gate at VDD, so the EN-gated device sees at most VDD - VT.
+* No NMOS touches CTL, which sits at VDDA when off.
+* Off state: no node floats. TAIL, D1, OUT1 and NBV are held at VSS, TC and BC
+* at VDD (NMOS clamps gated by P1, which sits at VDDA less a PMOS VSG, ~2.3-3.0
+* V, when off and near VSS when on), P2 at VDD, X5, X2 and PBV at VDRV. Only
+* VA (about BP + VT, held by the tail device) is set by a device at the edge of
+* conduction. The one DC path when off is the P1 bleed (tens of nA from VDDA,
+* XMBL). Without the clamps, an op with EN low in a deck with the regulator and
+* two leg arrays fell back to source stepping (tt, ss_hot, ff_cold); with them
+* it does not (tt, ss_cold, ss_hot, ff_cold).
 * Wells: the tail and bias-branch devices sit in a well at VA and their cascodes
 * in their own wells (TC, BC), so no PMOS drain near VSS faces a well at VDDA:
 * 3.6 V at ff_cold when off, and ~3.4 V while VDDA is up and VDD not yet.
 * Sizes: from build/tables (gmid_hv_*_tt.csv, ss_hot.csv) at the currents given
 * beside each device; junction areas written out (diffusion 0.34 um each side,
 * as/ad = w * 0.34u, ps/pd = 2 (w + 0.34u)).
-.subckt comparator INP INN EN OUT VDDA VDD VSS BP
+.subckt comparator INP INN EN OUT VDDA VDD VDRV VSS BP
 
 * ---- enable: EN (VDD level) to the VDDA switch gate CTL ----
-* ENB for the off-state clamps: lv inverter, minimum size (static signal)
-XMEBN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMEBP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ENB for the off-state clamps and the output gate: hv inverter on VDD (EN
+* comes from the logic's buffer with that buffer's overshoot; an hv gate takes
+* it), small (a static signal)
+XMEBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * CTL pull-up: 1/4 of the 10 uA reference (w/l 1/4 against 2/2), 2.5 uA while on
 XMPU  CTL BP VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* diode: CTL low = VGS ~0.9 V at 2.5 uA, so the switch VSG stays <= VDDA - 0.6 V
-* (open: off, CTL at VDDA puts 3.6 V at ff_cold from its gate and drain to its
-* bulk, over the 3.3 V rating; benches/comp.sp prints it as h15)
-XMND  CTL CTL P1 VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* diode, an hv PMOS in its own well at CTL: CTL low = P1 + VSG ~1.0-1.15 V at
+* 2.5 uA (ff_cold to ss_cold), so the switch VSG stays <= VDDA - 0.6 V. No NMOS
+* touches CTL: off, CTL sits at VDDA (3.6 V at ff_cold), which an NMOS drain or
+* gate would face from its bulk at the substrate (the first cut's NMOS diode
+* did, 3.6 V against the 3.3 V rating)
+XMPD  P1  P1  CTL CTL sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bleed: off, P1 would float up to VDDA less the diode's leakage-level VSG
+* (~0.2 V at 1 pA, ff_cold) and put ~3.4 V on the NMOS below. This PMOS, in
+* its own well at P1 with its gate at BP, sinks a set current instead: the
+* diode and the bleed share VDDA - BP (the reference VSG), so off P1 sits at
+* 2.3-3.0 V for 20-80 nA (w 0.5 l 8: ss_cold to ss_hot, P1 3.0 V at ff_cold).
+* On, P1 is near VSS, below BP, and the bleed is cut.
+XMBL  VSS BP  P1  P1  sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode, gate at VDD: keeps the EN device's drain below VDD - VT when off
 XMNC  P1 VDD P2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS  P2 EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -73,26 +92,28 @@ XM3   D1   D1   VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7
 XM4   OUT1 D1   VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XCO1  OUT1 VSS cparasitic c=3f
 
-* ---- second stage: hv NMOS common source, lv PMOS load on VDD ----
+* ---- second stage: hv NMOS common source, lv PMOS load on VDRV ----
 * same W/L as the mirror: 10 uA at balance equals the load current, so the
 * systematic offset is small (and cancelled by the swap in any case)
 XM5   X5   OUT1 VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * cascode, gate at VDD: shields X2 from OUT1's gate-drain kick (X2 rose 0.15 V
-* above VDD at ff_cold when OUT1 jumped at turn-on) and raises the stage gain
+* above its rail at ff_cold when OUT1 jumped at turn-on) and raises the stage gain
 XM5C  X2   VDD  X5  VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * load bias: 10 uA from VA (w 2u l 2u at BP) into an hv NMOS diode, mirrored 1:1
-* into an lv PMOS diode on VDD
+* into an lv PMOS diode on VDRV
 XMBV  BC   BP   VA  VA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode with its gate at VDD, as for the tail (3.5 V across XMBV at ff_cold
 * turn-on without it); wells as for the tail pair XMT/XMTC (NBV is at VSS when off)
 XMBC  NBV  VDD  BC  BC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBV NBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMNBM PBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMPBV PBV  PBV  VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPL  X2   PBV  VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PBV decoupling to VDD (~300 fF): holds the load bias against the gate-drain
-* kicks of XMNBM and XMPBE at turn-on, which lifted PBV 0.1 V above VDD
-XCPB  VDD  PBV  cap_cmim w=14u l=14u
+* w 4u l 1u: VSG ~0.5 V at 10 uA leaves PBV ~0.35 V above VSS, the mirror
+* XMNBM's VDS (its saturation edge is ~0.15 V)
+XMPBV PBV  PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPL  X2   PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* (no decoupling cmim on PBV: one from PBV to VDRV, a cmim between two circuit
+* nodes, stopped the startup bench at ff_cold with "timestep too small" at an X2
+* edge; it ran through without it)
 XCX2  X2 VSS cparasitic c=2f
 
 * ---- off-state clamps (no DC current when EN is low) ----
@@ -114,27 +135,34 @@ XMBCF BC   P1  VDD VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * (ff_cold); with it 2.97 V. A MOS capacitor, not a cmim: the cmim's 55 mohm
 * series resistor to its own node made the op fall back to source stepping.
 XMCP1 VSS  P1  VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* P2 and X5 to VDD (each below a cascode with its gate at VDD: at VDD it is off);
-* lv PMOS, both nodes stay <= VDD in every state
-XMP2P P2   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMX5P X5   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* PBV and X2 to VDD: load off, the inverter input is a clean 1
-XMPBE PBV  EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMXP  X2   EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* NA (between the NAND's two NMOS, both off) to VSS
-XMNAF NA   ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* P2 to VDD (below a cascode with its gate at VDD: at VDD it is off); hv PMOS,
+* as its gate is EN
+XMP2P P2   EN  VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* X5, PBV and X2 to VDRV: load off, the inverters' input a clean 1, and X5 at
+* X2's level, so the cascode XM5C carries nothing and at turn-on X5 holds no
+* charge above X2 to push into it (X5 clamped to VDD lifted X2 to 1.0 V in the
+* startup bench at ff_cold). hv PMOS with their well at VDRV: EN (0 or VDD)
+* turns them on at VSG = VDRV and holds them off from 0.2-0.45 V above their
+* source
+XMX5P X5   EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPBE PBV  EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXP  X2   EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- lv output: X2 low = INP above INN; X3 = !X2; OUT = X3 & EN ----
+* ---- decision: X2 low = INP above INN; X4 = X2 squared on VDRV; OUT = !X4 & EN ----
 XMI1N X3 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI1P X3 X2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* NAND(X3, EN)
-XMNA1 Y  X3 NA  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA2 NA EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA1 Y  X3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA2 Y  EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* output inverter: drives the logic's input buffer and the wire to it
-XMI2N OUT Y VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2P OUT Y VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI1P X3 X2 VDRV VDRV sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second inverter: drives the output gate's hv NMOS and PMOS (6 um of hv gate)
+XMI3N X4 X3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI3P X4 X3 VDRV VDRV sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output: NOR(X4, ENB) on VDD, all hv. X4 high (VDRV) leaves the top PMOS
+* 0.21-0.45 V of VSG, below its threshold; X4 low gives it VSG = VDD. The
+* decision input nearest the rail, ENB nearest OUT: off, ENB cuts the stack
+* and the middle node OM sits at VDD through the X4 device (no floating node).
+* hv NMOS at VGS = VDRV (0.87 V) still sinks ~7 uA/um at ss_cold.
+XMO1P OM   X4  VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO2P OUT  ENB OM  VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO1N OUT  X4  VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO2N OUT  ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCOUT OUT VSS cparasitic c=5f
 
 * wire loads on the long nets (inputs from the replica's select, bias line)

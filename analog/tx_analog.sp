@@ -35,7 +35,7 @@ XARRP VDRV VSS TXP PGP0 PGP1 PGP2 PGP3 PGP4 PGP5 NGP0 NGP1 NGP2 NGP3 NGP4 NGP5 l
 XARRN VDRV VSS TXN PGN0 PGN1 PGN2 PGN3 PGN4 PGN5 NGN0 NGN1 NGN2 NGN3 NGN4 NGN5 leg_array
 XREP  VDRV VSS VDD VREF RREF CD0 CD1 CD2 CD3 CD4 CD5 CD6 CU0 CU1 CU2 CU3 CU4 CU5 CU6
 + ENA ENB SEL0 SEL1 SWAP CMPEN INP INN replica
-XCMP  INP INN CMPEN CMP VDDA VDD VSS BPC comparator
+XCMP  INP INN CMPEN CMP VDDA VDD VDRV VSS BPC comparator
 * VDRV distribution: a wide strap from the regulator to each array and the replica,
 * ~100 um each; its resistance is not modelled (no kit element for a metal strap),
 * its capacitance is: ~20 fF per branch.

@@ -10,10 +10,11 @@ Heltra comparator bench: decision time, offset, supply current, device voltages
 * 9-19 us ramp -5 mV to +5 mV; 19-29 us ramp back (offset from both trips).
 * Figures: t_dec_ns (worst of the +-3 mV steps from -+3 mV), t_rec_ns (worst
 * +-3 mV decision after 100 mV the other way), offset_mv (worst of the two
-* common modes), i_vdda_ua and i_vdd_ua (one comparator on), i_off_na (both
-* rails, off), vlv_gate_max (largest lv gate voltage in the comparators),
-* vhv_max (largest voltage across two terminals of the hv devices that can
-* see the most).
+* common modes), i_vdda_ua, i_vdd_ua and i_vdrv_ua (one comparator on),
+* i_off_na (all three rails, off), p1_off_v (the power-down node P1 while off),
+* vlv_gate_max (largest lv gate voltage in the comparators), vhv_max (largest
+* voltage across two terminals of the hv devices that can see the most).
+* VDRV (the lv stages' rail) is a 0.87 V source, as the regulator holds it.
 .include ../analog/comparator.sp
 
 .param vn1=0.218 vn2=0.435
@@ -22,6 +23,9 @@ VDDA1 vdda1 0 {vdda}
 VDDA2 vdda2 0 {vdda}
 VDD1  vdd1  0 {vdd}
 VDD2  vdd2  0 {vdd}
+VDRV1 vdrv1 0 0.87
+VDRV2 vdrv2 0 0.87
+VDRVB vdrvb 0 0.87
 VDDB  vddb  0 {vdd}
 VDDAB vddab 0 {vdda}
 
@@ -50,15 +54,15 @@ VN2 vnn2 0 {vn2}
 RP2 vp2 inp2 2.4k
 RN2 vnn2 inn2 2.4k
 
-XC1 inp1 inn1 en out1 vdda1 vdd1 0 bp comparator
+XC1 inp1 inn1 en out1 vdda1 vdd1 vdrv1 0 bp comparator
 * third copy, always on at INP = INN = 0.218 V, for .noise only
 XME3N en3 0 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XME3P en3 0 vddb vddb sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VP3 vp3 0 {vn1} ac 1
 RP3 vp3 inp3 2.4k
 RN3 vnn1 inn3 2.4k
-XC3 inp3 inn3 en3 out3 vddab vddb 0 bp comparator
-XC2 inp2 inn2 en out2 vdda2 vdd2 0 bp comparator
+XC3 inp3 inn3 en3 out3 vddab vddb vdrvb 0 bp comparator
+XC2 inp2 inn2 en out2 vdda2 vdd2 vdrv2 0 bp comparator
 
 * load: the logic's input inverter
 XML1N o1b out1 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -95,25 +99,31 @@ XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .meas tran iv1 avg i(VDD1) from=2u to=3u
 .meas tran ia2 avg i(VDDA2) from=2u to=3u
 .meas tran iv2 avg i(VDD2) from=2u to=3u
+.meas tran ir1 avg i(VDRV1) from=2u to=3u
+.meas tran ir2 avg i(VDRV2) from=2u to=3u
 .meas tran io1 avg i(VDDA1) from=0.5u to=1u
 .meas tran io2 avg i(VDD1) from=0.5u to=1u
+.meas tran io3 avg i(VDRV1) from=0.5u to=1u
 .meas tran i_vdda_ua param='-1e6*min(ia1,ia2)'
 .meas tran i_vdd_ua param='-1e6*min(iv1,iv2)'
-.meas tran i_off_na param='-1e9*(io1+io2)'
+.meas tran i_vdrv_ua param='-1e6*min(ir1,ir2)'
+.meas tran i_off_na param='-1e9*(io1+io2+io3)'
+.meas tran p1_off_v avg v(xc1.p1) from=0.5u to=1u
 
-* largest lv gate voltage in either comparator
+* largest lv gate voltage in either comparator: the lv gates are X2, X3 (the
+* inverters) and PBV (the load), all on VDRV; their other terminals are on
+* VDRV or VSS, so the gate's largest excursion from either rail
 .meas tran g1 max v(xc1.x2)
 .meas tran g2 max v(xc1.x3)
-.meas tran g3 max v(xc1.y)
-.meas tran g4 max v(xc1.enb)
-.meas tran g5 max v(xc1.pbv)
-.meas tran g6 max v(xc2.x2)
-.meas tran g7 max v(xc2.x3)
-.meas tran g8 max v(xc2.y)
-.meas tran g9 max v(xc2.enb)
-.meas tran g10 max v(xc2.pbv)
-.meas tran g11 max v(en)
-.meas tran vlv_gate_max param='max(max(max(g1,g2),max(g3,g4)),max(max(max(g5,g6),max(g7,g8)),max(max(g9,g10),g11)))'
+.meas tran g3 max v(xc1.pbv)
+.meas tran g4 max v(xc2.x2)
+.meas tran g5 max v(xc2.x3)
+.meas tran g6 max v(xc2.pbv)
+.meas tran g7 min v(xc1.x2)
+.meas tran g8 min v(xc1.x3)
+.meas tran g9 min v(xc2.x2)
+.meas tran g10 min v(xc2.x3)
+.meas tran vlv_gate_max param='max(max(max(g1,g2),max(g3,g4)),max(max(g5,g6),0.87-min(min(g7,g8),min(g9,g10))))'
 
 * (measurement only: behavioural difference probes, no load on the circuit)
 Bh1 sh1 0 V='v(vdda1)-v(xc1.ctl)'
@@ -127,10 +137,11 @@ Bh10 sh10 0 V='v(xc1.tc)-v(xc1.tail)'
 Bh11 sh11 0 V='v(xc1.bc)-v(xc1.nbv)'
 Bh12 sh12 0 V='v(xc2.p1)-v(xc2.p2)'
 Bh13 sh13 0 V='v(xc1.p1)-v(vdd1)'
+Bh15 sh15 0 V='v(xc1.ctl)-v(xc1.p1)'
 * hv devices with the largest spans: switch VSG, CTL pull-up VSD, tail VSD,
-* bias-branch VSD, cascode VDS, EN device VDS, pair VSD, mirror VDS; P1 and CTL
-* to VSS (the bulk of the hv NMOS on them: the cascode XMNC and the off-state
-* clamps' gates on P1, the diode XMND on CTL, which is at VDDA while off)
+* bias-branch VSD, cascode VDS, EN device VDS, pair VSD, mirror VDS; P1 to VSS
+* (the bulk of the hv NMOS on it: the cascode XMNC and the off-state clamps'
+* gates; the bleed XMBL's drain to its well); CTL to P1 (the diode XMPD)
 .meas tran h1 max v(sh1)
 .meas tran h2 max v(sh2)
 .meas tran h3 max v(sh3)
@@ -145,7 +156,7 @@ Bh13 sh13 0 V='v(xc1.p1)-v(vdd1)'
 .meas tran h12 max v(sh12)
 .meas tran h13 max v(sh13)
 .meas tran h14 max v(xc1.p1)
-.meas tran h15 max v(xc1.ctl)
+.meas tran h15 max v(sh15)
 .meas tran vhv_max param='max(max(max(max(h1,h2),max(h3,h4)),max(max(h5,h6),max(h7,h8))),max(max(max(h9,h10),max(h11,max(h12,h13))),max(h14,h15)))'
 
 * (the noise run comes first and the deck quits after the transient: ngspice
@@ -164,9 +175,10 @@ let gain1_db = 20*log10(noise1.g1)
 print noise_uv gain1_db
 delete all
 save v(out1) v(out2) v(inp1) v(inp2) v(en) i(VDDA1) i(VDD1) i(VDDA2) i(VDD2)
-save v(xc1.x2) v(xc1.x3) v(xc1.y) v(xc1.enb) v(xc1.pbv)
-save v(xc2.x2) v(xc2.x3) v(xc2.y) v(xc2.enb) v(xc2.pbv)
-save v(xc1.p2) v(xc1.p1) v(xc1.ctl) v(xc1.out1) v(sh1) v(sh2) v(sh3) v(sh4) v(sh6) v(sh8) v(sh9) v(sh10) v(sh11) v(sh12) v(sh13)
+save i(VDRV1) i(VDRV2)
+save v(xc1.x2) v(xc1.x3) v(xc1.pbv)
+save v(xc2.x2) v(xc2.x3) v(xc2.pbv)
+save v(xc1.p2) v(xc1.p1) v(xc1.ctl) v(xc1.out1) v(sh1) v(sh2) v(sh3) v(sh4) v(sh6) v(sh8) v(sh9) v(sh10) v(sh11) v(sh12) v(sh13) v(sh15)
 tran 0.5n 30u 0 5n
 quit
 .endc
