@@ -15,14 +15,17 @@
 * square the decision, and an hv NOR with ENB on VDD makes OUT.
 * Rails of the lv devices: every lv gate here swings on VDRV (0.87 V), so a
 * switching edge's overshoot stays far below the lv rating (VDD's upper end,
-* 1.32 V). In the first cut the lv stages ran on VDD: at ff_cold VDD is 1.32 V
-* itself, and the startup bench put 1.35 V on lv gates (the Miller overshoot of
-* each CMOS edge past its rail; EN from the logic's buffer; X2 kicked above VDD
-* when its off clamp let go). EN and every VDD-level node meet hv gates only.
+* 1.32 V): largest lv gate voltage 0.94-0.96 V in the comp bench (all four
+* corners) and 1.00 V in the startup benches at ff_cold, where VDRV peaks at
+* 0.98 V during start-up. In the first cut the lv stages ran on VDD: at ff_cold
+* VDD is 1.32 V itself, and the startup benches put 1.35 V on lv gates (the
+* Miller overshoot of each CMOS edge past its rail; EN from the logic's buffer;
+* X2 kicked above VDD when its off clamp let go). EN and every VDD-level node
+* meet hv gates only.
 * Power-down: a top switch (hv PMOS, XMSW) cuts the VDDA supply of the tail and
 * of the bias branch. Its gate CTL is pulled to VDDA by a 2.5 uA hv PMOS source
 * when EN is low, and to one PMOS VSG (~1 V) when EN is high, so the switch's
-* VSG stays <= VDDA - 0.6 V (< 3.3 V at VDDA 3.6 V). The pull-down stack has a
+* VSG stays <= VDDA - 0.9 V (2.61 V at VDDA 3.6 V). The pull-down stack has a
 * cascode with its gate at VDD, so the EN-gated device sees at most VDD - VT.
 * No NMOS touches CTL, which sits at VDDA when off.
 * Off state: no node floats. TAIL, D1, OUT1 and NBV are held at VSS, TC and BC
@@ -49,18 +52,21 @@ XMEBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMEBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * CTL pull-up: 1/4 of the 10 uA reference (w/l 1/4 against 2/2), 2.5 uA while on
 XMPU  CTL BP VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* diode, an hv PMOS in its own well at CTL: CTL low = P1 + VSG ~1.0-1.15 V at
-* 2.5 uA (ff_cold to ss_cold), so the switch VSG stays <= VDDA - 0.6 V. No NMOS
-* touches CTL: off, CTL sits at VDDA (3.6 V at ff_cold), which an NMOS drain or
-* gate would face from its bulk at the substrate (the first cut's NMOS diode
-* did, 3.6 V against the 3.3 V rating)
+* diode, an hv PMOS in its own well at CTL: CTL low = P1 + VSG at 2.5 uA, so
+* the switch VSG is 1.92-2.61 V (comp bench h1, ss_cold to ff_cold) and stays
+* <= VDDA - 0.9 V. No NMOS touches CTL: off, CTL sits at VDDA (3.6 V at
+* ff_cold), which an NMOS drain or gate would face from its bulk at the
+* substrate (the first cut's NMOS diode did: 3.6 V in the startup benches at
+* ff_cold against the 3.3 V rating)
 XMPD  P1  P1  CTL CTL sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bleed: off, P1 would float up to VDDA less the diode's leakage-level VSG
-* (~0.2 V at 1 pA, ff_cold) and put ~3.4 V on the NMOS below. This PMOS, in
-* its own well at P1 with its gate at BP, sinks a set current instead: the
-* diode and the bleed share VDDA - BP (the reference VSG), so off P1 sits at
-* 2.3-3.0 V for 20-80 nA (w 0.5 l 8: ss_cold to ss_hot, P1 3.0 V at ff_cold).
-* On, P1 is near VSS, below BP, and the bleed is cut.
+* bleed: off, with nothing but leakage below it, P1 would float up to VDDA less
+* the diode's leakage-level VSG, a few tenths of a volt at ff_cold, and put
+* over 3.3 V on the NMOS below. This PMOS, in its own well at P1 with its gate
+* at BP, sinks a set current instead: the diode and the bleed share VDDA - BP
+* (the reference VSG). w 0.5 l 8: off, P1 sits at 2.31-3.00 V and the
+* comparator draws 23-76 nA (comp bench p1_off_v and i_off_na, ss_cold to
+* ss_hot; P1 3.00 V at ff_cold). On, P1 is near VSS, below BP, and the bleed is
+* cut.
 XMBL  VSS BP  P1  P1  sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode, gate at VDD: keeps the EN device's drain below VDD - VT when off
 XMNC  P1 VDD P2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -107,8 +113,9 @@ XMBV  BC   BP   VA  VA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMBC  NBV  VDD  BC  BC sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBV NBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMNBM PBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-* w 4u l 1u: VSG ~0.5 V at 10 uA leaves PBV ~0.35 V above VSS, the mirror
-* XMNBM's VDS (its saturation edge is ~0.15 V)
+* w 4u l 1u: wide for a small VSG at 10 uA, since VDRV - VSG is the mirror
+* XMNBM's VDS: PBV 0.25-0.34 V while on (comp bench pbv_on_v, ss_cold to
+* ff_cold)
 XMPBV PBV  PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPL  X2   PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * (no decoupling cmim on PBV: one from PBV to VDRV, a cmim between two circuit
@@ -139,11 +146,9 @@ XMCP1 VSS  P1  VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * as its gate is EN
 XMP2P P2   EN  VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * X5, PBV and X2 to VDRV: load off, the inverters' input a clean 1, and X5 at
-* X2's level, so the cascode XM5C carries nothing and at turn-on X5 holds no
-* charge above X2 to push into it (X5 clamped to VDD lifted X2 to 1.0 V in the
-* startup bench at ff_cold). hv PMOS with their well at VDRV: EN (0 or VDD)
-* turns them on at VSG = VDRV and holds them off from 0.2-0.45 V above their
-* source
+* X2's level, so the cascode XM5C (gate at VDD) has no VDS between two clamps.
+* hv PMOS with their well at VDRV: EN (0 or VDD) turns them on at VSG = VDRV
+* and holds them off from 0.2-0.45 V above their source
 XMX5P X5   EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPBE PBV  EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXP  X2   EN   VDRV VDRV sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -155,10 +160,13 @@ XMI1P X3 X2 VDRV VDRV sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMI3N X4 X3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI3P X4 X3 VDRV VDRV sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * output: NOR(X4, ENB) on VDD, all hv. X4 high (VDRV) leaves the top PMOS
-* 0.21-0.45 V of VSG, below its threshold; X4 low gives it VSG = VDD. The
-* decision input nearest the rail, ENB nearest OUT: off, ENB cuts the stack
-* and the middle node OM sits at VDD through the X4 device (no floating node).
-* hv NMOS at VGS = VDRV (0.87 V) still sinks ~7 uA/um at ss_cold.
+* 0.21-0.45 V of VSG, below its threshold (VDD draws 0.05-44 nA while on, comp
+* bench i_vdd_ua); X4 low gives it VSG = VDD. The decision input nearest the
+* rail, ENB nearest OUT: off, ENB cuts the stack and the middle node OM sits at
+* VDD through the X4 device (no floating node). The NMOS sees VGS = VDRV only:
+* w 2u. With it the decision takes 49.1-54.6 ns after a 3 mV step (comp bench
+* t_dec_ns, ff_cold to ss_hot; 48.6-51.9 ns with the first cut's lv stages on
+* VDD), within the settle cycle (100 ns) of a comparison.
 XMO1P OM   X4  VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMO2P OUT  ENB OM  VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMO1N OUT  X4  VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

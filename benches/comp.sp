@@ -12,6 +12,7 @@ Heltra comparator bench: decision time, offset, supply current, device voltages
 * +-3 mV decision after 100 mV the other way), offset_mv (worst of the two
 * common modes), i_vdda_ua, i_vdd_ua and i_vdrv_ua (one comparator on),
 * i_off_na (all three rails, off), p1_off_v (the power-down node P1 while off),
+* pbv_on_v (the lv load's gate bias while on),
 * vlv_gate_max (largest lv gate voltage in the comparators), vhv_max (largest
 * voltage across two terminals of the hv devices that can see the most).
 * VDRV (the lv stages' rail) is a 0.87 V source, as the regulator holds it.
@@ -109,6 +110,7 @@ XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .meas tran i_vdrv_ua param='-1e6*min(ir1,ir2)'
 .meas tran i_off_na param='-1e9*(io1+io2+io3)'
 .meas tran p1_off_v avg v(xc1.p1) from=0.5u to=1u
+.meas tran pbv_on_v avg v(xc1.pbv) from=2u to=3u
 
 * largest lv gate voltage in either comparator: the lv gates are X2, X3 (the
 * inverters) and PBV (the load), all on VDRV; their other terminals are on

@@ -47,20 +47,30 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        VDRV (analog/regulator.sp)
      - startup and startup_late benches at every corner print the largest voltage
        across two terminals of every sg13_hv device and the largest VGS and VDS
-       (benches/ratings_check.inc, generated from the schematics): largest VGS
-       2.85 V at ff_cold (the comparator's top switch), pass device within
-       rating; the largest two-terminal voltage, 3.6 V at ff_cold, is the
-       comparator's XMND (DR5 row)
+       (benches/ratings_check.inc, generated from the schematics): pass device
+       within rating. With the present comparator (DR5 row), startup at ff_cold:
+       largest two-terminal voltage 3.21 V (the error amplifier's XMC4; 3.25 V at
+       tt), largest VGS 3.00 V (the comparator's P1 gate capacitor, off); the
+       first cut's 3.6 V was the comparator's XMND
    * - DR5 comparator hand-off breaks ratings
      - ff_cold: an lv gate sees VDDA; an hv gain device sees VDS 3.6 V
      - high
      - PMOS pair into an NMOS mirror, hv NMOS common-source hand-off with an lv
-       PMOS load on VDD; off-state clamps; own wells for the tail and bias cascodes
-       (analog/comparator.sp)
-     - startup benches print the largest lv gate voltage in the comparator: 1.12-1.23
-       V at tt and the ss corners, 1.35 V at ff_cold during start-up (limit 1.32 V,
-       open); comp bench. Open: XMND (the power-down switch's gate diode) sees 3.6 V
-       from gate and drain to bulk at ff_cold with the comparator off (pending)
+       PMOS load on VDRV (0.87 V) and two lv inverters on VDRV, then an hv NOR
+       with ENB on VDD to OUT; EN and every VDD-level node on hv gates only;
+       power-down switch gate CTL made by an hv PMOS diode in its own well with a
+       BP-biased bleed (no NMOS on CTL, which sits at VDDA when off); off-state
+       clamps; own wells for the tail and bias cascodes (analog/comparator.sp). The
+       first cut's lv stages on VDD put 1.35 V on lv gates at ff_cold (VDD itself
+       is 1.32 V there), and its NMOS diode on CTL 3.6 V (doc/failures.md)
+     - startup and startup_late at ff_cold, startup at tt (signoff sim, single
+       corners; the other corners not rerun with this comparator): largest lv gate
+       voltage in the comparator 1.00 V (limit 1.32 V), largest voltage across two
+       terminals of any sg13_hv device 3.21 / 3.00 / 3.25 V (limit 3.3 V; in the
+       comparator at most P1 to VSS, 3.00 V while off), calibration lands in
+       each; comp bench at all four corners: lv gates <= 0.96 V, comparator hv
+       spans <= 3.00 V (P1 off), decision 49.1-54.6 ns; cal at tt: cal_code 0
+       (0 in each of the 8 mismatch seeds), z_up 50.04, z_dn 49.73 ohm
    * - DR6 a late auxiliary rail locks calibration at a range end
      - unpowered comparator: CAL_DONE latches count 16 or 47
      - high

@@ -76,8 +76,8 @@ Project rows (signoff/heltra.toml), same run:
 | drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29-50.49 / 47.79-52.45 ohm | met |
 | startup (VDDA first) and startup_late (VDD first, RST_N released at VDDA 1.8 V): calibration lands, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | met |
 | startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702-0.8714 V | met |
-| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | **3.6 V** at ff_cold (comparator's XMND, off); 3.3 V at tt | **missed** (pending) |
-| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | **1.35 V** at ff_cold (xmi1n); 1.12-1.23 V elsewhere | **missed** (pending) |
+| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | this run: 3.6 V at ff_cold (the first cut of the comparator's power-down, XMND). Present comparator, single-corner runs after it: startup 3.21 V at ff_cold, 3.25 V at tt (the error amplifier's XMC4), startup_late 3.00 V at ff_cold | met at the corners rerun |
+| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | this run: 1.35 V at ff_cold (the first cut's lv stages on VDD). Present comparator (lv stages on VDRV): 1.00 V in startup and startup_late at ff_cold and startup at tt | met at the corners rerun |
 
 Other figures of the same run (not rows): top calibrates to codes 18/18 at tt (ss
 22-23/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail
@@ -91,8 +91,9 @@ skew 2.2 ps, DIN to output 301 ps, predrivers and splitter 9.05 mW; at ss_hot
 67.6/74.4 ps and 39.3 ps of skew, at ss_cold 41.3 ps (budgets 40 ps and 5 ps:
 missed), at ff_cold 27.7/33.7 ps and 5.3 ps. leg: 33.8 (pull-down) and 34.0
 (pull-up) legs for 50 ohm at tt, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; array
-output capacitance 560 fF at tt. comp at tt: decision 49.9 ns, offset 0.024 mV,
-29.4 uA from VDDA.
+output capacitance 560 fF at tt. comp at tt (present comparator, lv stages on
+VDRV): decision 52.0 ns, offset -0.025 mV, 29.2 uA from VDDA and 8.8 uA from VDRV;
+46 nA off.
 
 **Run time** (the CI run above, 8 cores, several runs at once, one ngspice thread
 each): `.ci/run` 1247 s (20.8 min) wall, of which the `signoff run` 1225 s; per

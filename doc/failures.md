@@ -44,9 +44,19 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
 - **Comparator: a cmim on the floating node P1 made every operating point fail.**
   Cause: the cmim model's series resistor to a node with no DC path. Fix: an hv NMOS
   gate capacitor.
-- **Comparator off: XMND sees 3.6 V from gate and drain to bulk at ff_cold (open).**
-  Cause: CTL is pulled to VDDA while off, and XMND's bulk is the substrate. No fix
-  yet: it needs another way to make CTL (signoff/pending).
+- **Comparator off: XMND saw 3.6 V from gate and drain to bulk at ff_cold.** Seen
+  in the startup and startup_late benches (vhv_max_v 3.6 V, limit 3.3 V; 3.3 V at
+  tt). Cause: CTL, the top switch's gate, is pulled to VDDA while off, and the NMOS
+  diode XMND had its gate and drain on CTL and its bulk at the substrate; no NMOS
+  may touch a node that reaches VDDA. Fix (first attempt): an hv PMOS diode in its
+  own well at CTL (XMPD), so only PMOS devices touch CTL. Alone it would leave P1,
+  the node below it, at VDDA less a leakage-level VSG (a few tenths of a volt at
+  ff_cold), over 3.3 V on the NMOS there; a PMOS bleed with its gate at BP and its
+  own well at P1 (XMBL) sinks a set current, so the diode and the bleed share
+  VDDA - BP. Comp bench: P1 off 2.31-3.00 V, off current 23-76 nA (was 0.02-1.1
+  nA), switch VSG on 1.92-2.61 V (all four corners). Startup at ff_cold: vhv_max_v
+  3.6 -> 3.21 V (now set by the error amplifier's XMC4); startup_late at ff_cold:
+  3.6 -> 3.00 V.
 - **Splitter: the transmission-gate path was 13-26 ps late.** Cause: minimum sizes.
   Fix: a wider first inverter and gate; the splitter alone is within 2.8 ps.
 - **Predriver: single bits lost at ss_hot.** Cause: fan-out ~4 stages shrank 200 ps
@@ -91,10 +101,33 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   benches start the bench clock just before RST_N is released.
 - **Control scripts: vectors made by let vanished after each op.** Cause: each
   analysis opens a new plot. Fix: the search state lives in variables (set).
-- **Comparator: an lv gate at 1.35 V at ff_cold during start-up (open).** Seen in
-  the startup and startup_late benches (limit 1.32 V, VDD's upper end): the first
-  output inverter xmi1n (1.40 V on the output NAND with the first predriver's run).
-  Not yet analysed; the other corners give 1.12-1.23 V.
+- **Comparator: an lv gate at 1.35 V at ff_cold during start-up.** Seen in the
+  startup and startup_late benches (limit 1.32 V, VDD's upper end; 1.12-1.23 V at
+  the other corners): the first output inverter xmi1n; the comp bench at ff_cold
+  gave 1.332 V. Cause: at ff_cold VDD is 1.32 V, the limit itself, and the lv
+  output stages (PMOS load, inverters, NAND with EN) swung rail to rail on VDD, so
+  any overshoot past a rail failed. The startup deck at ff_cold with the
+  comparator's nodes saved showed where: X2, the first inverter's input, floated at
+  turn-on (load still off, its EN-gated clamp let go) and kept the clamp's gate
+  charge, 1.353 V; the enable inverter's output and the NAND's output overshot to
+  1.339 V on EN's edge (the Miller charge of each CMOS edge, which no sizing makes
+  zero), EN itself reached 1.348 V from the logic's buffer, and X2 and EN dipped
+  below VSS by 1-6 mV against PMOS bulks at VDD. Fix (first attempt): the lv stages
+  run on VDRV (0.87 V): the second stage's PMOS load and two inverters; every
+  VDD-level node (EN, ENB, OUT) meets hv gates only (ENB from an hv inverter, OUT
+  from an hv NOR of the decision and ENB on VDD, hv off clamps). Startup at ff_cold:
+  vlv_gate_cmp_v 1.35 -> 1.00 V (X2 following VDRV's start-up peak of 0.98 V);
+  startup_late at ff_cold: 1.35 -> 1.00 V. Comp bench: largest lv gate 0.94-0.96 V;
+  decision 49.1-54.6 ns after a 3 mV step (48.6-51.9 ns before), recovery
+  67.5-75.0 ns (67.2-72.2), offset <= 0.025 mV, noise 49-91 uV (73-100), all
+  four corners.
+- **Startup bench at ff_cold stopped with "timestep too small" at 25.68 us (lv
+  stages on VDRV, first try).** Seen in benches/startup.sp at ff_cold, at an edge
+  of X2 (18.09 us with 3 fF more on X3 and X4: not a missing load). Cause: the PBV
+  decoupling cmim, moved from VDD (an ideal source in every deck) to VDRV, now sat
+  between two circuit nodes with its internal series resistor; the same deck
+  without it ran through (cal_done 1 at 13.0 us). Fix: no cmim on PBV; its purpose,
+  holding PBV under VDD for the lv rating, went with the move to VDRV.
 - **Parallel `signoff sim` of one bench at two corners refused the second.** Cause:
   both use build/signoff/heltra.sim.BENCH. Fix: one corner per bench at a time, or
   `--out` (a working rule, not a design fault).
