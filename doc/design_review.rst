@@ -63,14 +63,16 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        clamps; own wells for the tail and bias cascodes (analog/comparator.sp). The
        first cut's lv stages on VDD put 1.35 V on lv gates at ff_cold (VDD itself
        is 1.32 V there), and its NMOS diode on CTL 3.6 V (doc/failures.md)
-     - startup and startup_late at ff_cold, startup at tt (signoff sim, single
-       corners; the other corners not rerun with this comparator): largest lv gate
-       voltage in the comparator 1.00 V (limit 1.32 V), largest voltage across two
-       terminals of any sg13_hv device 3.21 / 3.00 / 3.25 V (limit 3.3 V; in the
+     - startup at ff_cold, tt and ss_hot, startup_late at ff_cold and ss_cold
+       (signoff sim, single corners; startup at ss_cold and startup_late at tt
+       and ss_hot not rerun with this comparator): largest lv gate voltage in the
+       comparator 0.99-1.01 V (limit 1.32 V), largest voltage across two terminals
+       of any sg13_hv device 3.21, 3.25, 2.99 / 3.00, 2.31 V (limit 3.3 V; in the
        comparator at most P1 to VSS, 3.00 V while off), calibration lands in
        each; comp bench at all four corners: lv gates <= 0.96 V, comparator hv
        spans <= 3.00 V (P1 off), decision 49.1-54.6 ns; cal at tt: cal_code 0
-       (0 in each of the 8 mismatch seeds), z_up 50.04, z_dn 49.73 ohm
+       (0 in each of the 8 mismatch seeds), z_up 50.04, z_dn 49.73 ohm; top at tt
+       unchanged (eye 0.956, 16.7 mW, no bit error)
    * - DR6 a late auxiliary rail locks calibration at a range end
      - unpowered comparator: CAL_DONE latches count 16 or 47
      - high

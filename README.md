@@ -76,8 +76,8 @@ Project rows (signoff/heltra.toml), same run:
 | drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29-50.49 / 47.79-52.45 ohm | met |
 | startup (VDDA first) and startup_late (VDD first, RST_N released at VDDA 1.8 V): calibration lands, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | met |
 | startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702-0.8714 V | met |
-| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | this run: 3.6 V at ff_cold (the first cut of the comparator's power-down, XMND). Present comparator, single-corner runs after it: startup 3.21 V at ff_cold, 3.25 V at tt (the error amplifier's XMC4), startup_late 3.00 V at ff_cold | met at the corners rerun |
-| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | this run: 1.35 V at ff_cold (the first cut's lv stages on VDD). Present comparator (lv stages on VDRV): 1.00 V in startup and startup_late at ff_cold and startup at tt | met at the corners rerun |
+| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | this run: 3.6 V at ff_cold (the first cut of the comparator's power-down, XMND). Present comparator, single-corner runs after it: startup 3.21 V at ff_cold, 3.25 V at tt (the error amplifier's XMC4), 2.99 V at ss_hot; startup_late 3.00 V at ff_cold (the comparator's P1, off), 2.31 V at ss_cold | met at the corners rerun |
+| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | this run: 1.35 V at ff_cold (the first cut's lv stages on VDD). Present comparator (lv stages on VDRV): 0.99-1.01 V in startup at ff_cold, tt and ss_hot and startup_late at ff_cold and ss_cold | met at the corners rerun |
 
 Other figures of the same run (not rows): top calibrates to codes 18/18 at tt (ss
 22-23/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail

@@ -55,8 +55,8 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   own well at P1 (XMBL) sinks a set current, so the diode and the bleed share
   VDDA - BP. Comp bench: P1 off 2.31-3.00 V, off current 23-76 nA (was 0.02-1.1
   nA), switch VSG on 1.92-2.61 V (all four corners). Startup at ff_cold: vhv_max_v
-  3.6 -> 3.21 V (now set by the error amplifier's XMC4); startup_late at ff_cold:
-  3.6 -> 3.00 V.
+  3.6 -> 3.21 V (now set by the error amplifier's XMC4; 3.25 V at tt, 2.99 V at
+  ss_hot); startup_late at ff_cold: 3.6 -> 3.00 V (2.31 V at ss_cold).
 - **Splitter: the transmission-gate path was 13-26 ps late.** Cause: minimum sizes.
   Fix: a wider first inverter and gate; the splitter alone is within 2.8 ps.
 - **Predriver: single bits lost at ss_hot.** Cause: fan-out ~4 stages shrank 200 ps
@@ -117,17 +117,20 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   VDD-level node (EN, ENB, OUT) meets hv gates only (ENB from an hv inverter, OUT
   from an hv NOR of the decision and ENB on VDD, hv off clamps). Startup at ff_cold:
   vlv_gate_cmp_v 1.35 -> 1.00 V (X2 following VDRV's start-up peak of 0.98 V);
-  startup_late at ff_cold: 1.35 -> 1.00 V. Comp bench: largest lv gate 0.94-0.96 V;
+  startup_late at ff_cold: 1.35 -> 1.00 V (0.99-1.01 V in startup at tt and ss_hot
+  and startup_late at ss_cold). Comp bench: largest lv gate 0.94-0.96 V;
   decision 49.1-54.6 ns after a 3 mV step (48.6-51.9 ns before), recovery
   67.5-75.0 ns (67.2-72.2), offset <= 0.025 mV, noise 49-91 uV (73-100), all
-  four corners.
+  four corners; VDRV carries 8-9 uA while on. Cal at tt: cal_code 0 (and in the 8
+  mismatch seeds), the same codes and impedances as before; top at tt unchanged.
 - **Startup bench at ff_cold stopped with "timestep too small" at 25.68 us (lv
   stages on VDRV, first try).** Seen in benches/startup.sp at ff_cold, at an edge
-  of X2 (18.09 us with 3 fF more on X3 and X4: not a missing load). Cause: the PBV
-  decoupling cmim, moved from VDD (an ideal source in every deck) to VDRV, now sat
-  between two circuit nodes with its internal series resistor; the same deck
-  without it ran through (cal_done 1 at 13.0 us). Fix: no cmim on PBV; its purpose,
-  holding PBV under VDD for the lv rating, went with the move to VDRV.
+  of X2 (a copy of the deck with 1-2 fF more on X3 and X4 stopped at 18.09 us, at
+  another X2 edge: not a missing load). Cause: the PBV decoupling cmim, moved from
+  VDD (an ideal source in every deck) to VDRV, now sat between two circuit nodes
+  with its internal series resistor; the copy without it ran through. Fix: no cmim
+  on PBV; its purpose, holding PBV under VDD for the lv rating, went with the move
+  to VDRV. The bench then ran through at ff_cold (cal_done 1, 13.0 us).
 - **Parallel `signoff sim` of one bench at two corners refused the second.** Cause:
   both use build/signoff/heltra.sim.BENCH. Fix: one corner per bench at a time, or
   `--out` (a working rule, not a design fault).
