@@ -63,15 +63,15 @@ XMPD  P1  P1  CTL CTL sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * the diode's leakage-level VSG, a few tenths of a volt at ff_cold, and put
 * over 3.3 V on the NMOS below. This PMOS, in its own well at P1 with its gate
 * at BP, sinks a set current instead: the diode and the bleed share VDDA - BP
-* (the reference VSG). w 0.5 l 8: off, P1 sits at 2.31-3.00 V and the
-* comparator draws 23-76 nA (comp bench p1_off_v and i_off_na, ss_cold to
-* ss_hot; P1 3.00 V at ff_cold). On, P1 is near VSS, below BP, and the bleed is
-* cut.
+* (the reference VSG). w 0.5 l 8: off, P1 sits at 2.31-3.00 V (ss_cold to
+* ff_cold) and the comparator draws 23-76 nA (ss_cold to ss_hot; comp bench
+* p1_off_v, i_off_na). On, P1 is near VSS, below BP, and the bleed is cut.
 XMBL  VSS BP  P1  P1  sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode, gate at VDD: keeps the EN device's drain below VDD - VT when off
 XMNC  P1 VDD P2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS  P2 EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* top switch: VSG ~2.1-2.7 V when on, 30 uA through it drops a few mV
+* top switch: VSG 1.9-2.6 V when on (comp bench h1), 30 uA through it drops a
+* few mV
 XMSW  VA CTL VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- first stage: hv PMOS pair into an hv NMOS mirror ----
@@ -103,7 +103,9 @@ XCO1  OUT1 VSS cparasitic c=3f
 * systematic offset is small (and cancelled by the swap in any case)
 XM5   X5   OUT1 VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * cascode, gate at VDD: shields X2 from OUT1's gate-drain kick (X2 rose 0.15 V
-* above its rail at ff_cold when OUT1 jumped at turn-on) and raises the stage gain
+* above its rail at ff_cold when OUT1 jumped at turn-on, with X2 on VDD). With
+* X2 on VDRV it leaves saturation near X2's trip point (~0.43 V) where VDD -
+* VGS is higher (ff_cold): there the stage gain is XM5's own
 XM5C  X2   VDD  X5  VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * load bias: 10 uA from VA (w 2u l 2u at BP) into an hv NMOS diode, mirrored 1:1
 * into an lv PMOS diode on VDRV
