@@ -60,13 +60,13 @@ XB   ibias bpa bpc vdda 0 bias
 * ---- regulator: the loop-break point (EAO, PG) is one net, as in tx_analog
 XREG vref vdrv vdd vdda 0 bpa gpass gpass regulator
 
-* ---- BPC's load: the comparator's three hv PMOS gates on it (4x2, 2x2, 1x4 um,
-* 16 um2) as one hv PMOS of the same gate area, source, drain and bulk at VDDA.
+* ---- BPC's load: the comparator's four hv PMOS gates on it (4x2, 2x2, 1x4 and
+* 0.5x8 um, 20 um2) as one hv PMOS of the same gate area, source, drain and bulk at VDDA.
 * The comparator itself is left out: after calibration it is powered down, it
 * loads BPC with these gates only, and its floating off nodes sent every
 * operating point of the psrr bench, the same circuit, to source stepping
 * (~2.6 s each at tt, against ~0.6 s without it).
-XCMPL bpc vdda vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCMPL bpc vdda vdda vdda sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ---- the two outputs and the termination
 XARRP vdrv 0 txp pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 leg_array
