@@ -207,3 +207,11 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   predriver's final stages were skewed for on the schematic. Not yet fixed: the
   predriver is to be rebalanced on the extracted array (signoff/pending,
   drv_budgets). The eye at tt is 0.950 with it (top bench).
+- **Comp bench at ss_cold: "timestep too small" at node bp at the comparator's
+  turn-on (1.02 us).** Seen after the project-wide ngspice option rshunt=1e12 (for
+  the extracted array's floating rppd bodies, above) met the present comparator;
+  the same deck without the option ran through. Cause not separated (the option
+  adds 1 pS from every node; the bench's bias node is an ideal 10 uA into one
+  diode). Fix: the option moved from signoff/heltra.toml into the decks that hold
+  the leg array (benches/leg, drv, psrr, drift and tx_bench.inc; cal.py had it
+  already); comp at ss_cold runs again (decision 51.5 ns).
