@@ -71,13 +71,14 @@ test: tables stimuli ratings logic logic-test unit signoff
 # the crossings, once and outside CI: each block's shortest bench at the corners
 # that the specification's ranges allow beyond the sign-off corners
 # (crossings/heltra_crossings.toml); the log goes to build/crossings/run.log and
-# its figures into doc/crossings.md
+# tools/crossings_table.py writes doc/crossings.md from the run folders
 CROSS_CORNERS := ss_cold,x_ff_hot_low,x_ss_bcs_cold,x_ss_bcs_hot,x_ff_wcs_cold,x_ff_wcs_hot
 CROSS_BENCHES := leg reg comp replica loop cal
 crossings: logic gds
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/heltra_crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build
