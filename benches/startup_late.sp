@@ -2,14 +2,16 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * heltra_tx with its calibration logic, from every supply at 0 V (the VDDA-first
 * order is benches/startup.sp). VDD ramps over 5 us from 1 us. VDDA ramps to
 * 1.8 V over 5 us from 1 us and holds there, the level a slow (1 ms) VDDA ramp
-* has reached when the serializer releases RST_N at 8 us: the pass gate is
-* limited, and the comparator decides only slowly there (~0.9 us at ss_cold on the
+* has reached when the serializer releases RST_N at 8 us. There the rail is
+* already near 0.87 V (0.84-0.86 V, vdrv_hold_v), above the 0.835 V that readiness
+* B asks for, but the comparator decides only slowly (~0.9 us at ss_cold on the
 * comp bench with VDDA at 1.8 V, against ~50 ns at its corner value: its tail
-* cascode's gate is at VDD), so the rail or the comparator may be short of ready.
-* The 12 us search would end before a slow ramp moved VDDA by 50 mV, so
-* holding the level through the first readiness try stands for the slow ramp.
-* The readiness decision VDRV/2 against 0.48 VREF must fail and the search wait
-* (a try every 256 CAL_CLK cycles, ~27 us); VDDA then rises to its corner value
+* cascode's gate is at VDD), so its readiness decisions come out wrong and the
+* search waits (a try every 256 CAL_CLK cycles, ~27 us). The 12 us search would
+* end before a slow ramp moved VDDA by 50 mV, so holding the level through the
+* first readiness try stands for the slow ramp at 1.8 V. (Between ~1.9 and
+* ~2.2 V readiness can pass while the comparator still misses small inputs: the
+* design review's R3-1, open.) VDDA then rises to its corner value
 * over 5 us from 22 us, and the next try must calibrate with the rail up, with
 * no CAL_ERR. (An unpowered comparator at release, the other late-VDDA case, is the
 * logic bench's stuck comparator.) Figures as in benches/startup.sp, plus

@@ -120,3 +120,24 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        leg at 10 um (analog/leg_pu.sp): leg bench drift 1.4% at tt
      - drift bench, project rows drift_z_up and drift_z_dn at every corner (codes
        found at 0 C 1.32 V and held at 85 C 1.08 V, and the reverse)
+   * - R3-1 readiness passes at VDDA 1.9-2.1 V while the comparator is too slow
+       for the search (review of the comparator change: lv stages on VDRV)
+     - RST_N released during a slow (1 ms) VDDA ramp, VDDA 1.9-2.2 V: the rail is
+       already 0.844-0.869 V, so readiness B passes, and the 17.5 mV readiness
+       decisions come out right, but steps of 1-3 mV after a large opposite input
+       are decided wrong at the 200 ns sample (ss_cold at 1.9-2.0 V, tt at 2.0 V;
+       all right from 2.4 V): the search can land a leg or more off with no
+       CAL_ERR. Cause: the unchanged front end (tail and bias cascode gates at VDD,
+       so its current collapses at low VDDA), not the change
+     - high
+     - none yet (open, signoff/pending): a readiness decision that tests the
+       comparator's speed (a small input after a large opposite one) or its tail
+       current against the bias reference, gating the decision until it is ready
+     - not covered: the review's scratch decks only (comparator alone, the logic's
+       400 ns windows); no bench of the project holds VDDA at 1.9-2.2 V. The
+       startup_late bench holds 1.8 V, where readiness fails as it should
+   * - R3-2 the late-VDDA start-up had not been run on the changed comparator
+     - startup_late's last log held the first cut's comparator
+     - low
+     - run it
+     - the whole sign-off run in the README (startup_late at every corner)
