@@ -2,7 +2,8 @@ Heltra design review table
 ==========================
 
 One row per finding of the design review of the plan ("Design review of the Heltra
-plan", DR1-DR9) and per case of the second review of the plan (R2-1, R2-2): the
+plan", DR1-DR9), per case of the second review of the plan (R2-1, R2-2) and per
+finding of the review of the comparator change (lv stages on VDRV; R3-1, R3-2): the
 failing case, its severity, the fix as built, and the test or run that covers it.
 "Not built yet" names the part that will cover it. A row says "covered" only where
 the named run was made; the runs are those listed in the README's results table.
