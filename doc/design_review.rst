@@ -49,10 +49,10 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - startup and startup_late benches at every corner print the largest voltage
        across two terminals of every sg13_hv device and the largest VGS and VDS
        (benches/ratings_check.inc, generated from the schematics): pass device
-       within rating. With the present comparator (DR5 row), startup at ff_cold:
-       largest two-terminal voltage 3.21 V (the error amplifier's XMC4; 3.25 V at
-       tt), largest VGS 3.00 V (the comparator's P1 gate capacitor, off); the
-       first cut's 3.6 V was the comparator's XMND
+       within rating. CI run (README, commit 77cc5d7), every corner: largest
+       two-terminal voltage 3.246 V in startup (tt, the error amplifier's XMC4;
+       3.21 V at ff_cold), 2.996 V in startup_late (ff_cold); the first cut's
+       3.6 V was the comparator's XMND
    * - DR5 comparator hand-off breaks ratings
      - ff_cold: an lv gate sees VDDA; an hv gain device sees VDS 3.6 V
      - high
@@ -64,16 +64,13 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        clamps; own wells for the tail and bias cascodes (analog/comparator.sp). The
        first cut's lv stages on VDD put 1.35 V on lv gates at ff_cold (VDD itself
        is 1.32 V there), and its NMOS diode on CTL 3.6 V (doc/failures.md)
-     - startup at ff_cold, tt and ss_hot, startup_late at ff_cold and ss_cold
-       (signoff sim, single corners; startup at ss_cold and startup_late at tt
-       and ss_hot not rerun with this comparator): largest lv gate voltage in the
-       comparator 0.99-1.01 V (limit 1.32 V), largest voltage across two terminals
-       of any sg13_hv device 3.21, 3.25, 2.99 / 3.00, 2.31 V (limit 3.3 V; in the
-       comparator at most P1 to VSS, 3.00 V while off), calibration lands in
-       each; comp bench at all four corners: lv gates <= 0.96 V, comparator hv
-       spans <= 3.00 V (P1 off), decision 49.1-54.6 ns; cal at tt: cal_code 0
-       (0 in each of the 8 mismatch seeds), z_up 50.04, z_dn 49.73 ohm; top at tt
-       unchanged (eye 0.956, 16.7 mW, no bit error)
+     - CI run (README, commit 77cc5d7), startup and startup_late at every corner:
+       largest lv gate voltage in the comparator 0.993-1.004 V (limit 1.32 V),
+       largest voltage across two terminals of any sg13_hv device 3.246 V (tt,
+       error amplifier) and 2.996 V (startup_late, ff_cold); calibration lands in
+       each; comp bench at all four corners and at the crossings (doc/crossings.md):
+       lv gates <= 0.96 V, decision 49.1-54.6 ns; the cal rows at every corner and
+       8 mismatch seeds in the CI run
    * - DR6 a late auxiliary rail locks calibration at a range end
      - unpowered comparator: CAL_DONE latches count 16 or 47
      - high
@@ -99,7 +96,9 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - only cal and top run the logic; top8g and psrr find codes by DC search;
        whole-circuit transients at reltol 1e-3; the bench clock starts just before
        RST_N is released in the start-up benches
-     - README: CI wall time and each bench's run time
+     - README: CI wall time and each bench's run time; the CI run (commit
+       77cc5d7) took 37.0 min, over the 30 min budget, with the cal bench at
+       7.1-12.2 min a run (open, signoff/pending cal_runtime)
    * - R2-1 readiness passes while VDRV is far below 0.87 V
      - slow VDDA ramp, RST_N released at VDDA 1.8 V: VDRV ~0.65 V, the pull-up is
        calibrated with weak gate drive to ~40 ohm
@@ -141,4 +140,5 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - startup_late's last log held the first cut's comparator
      - low
      - run it
-     - the whole sign-off run in the README (startup_late at every corner)
+     - CI run (README, commit 77cc5d7): startup_late at every corner, calibration
+       lands with no CAL_ERR, ratings met

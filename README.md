@@ -6,14 +6,14 @@ into 100 ohm from a 0.87 V driver rail made by an sg13_hv source-follower regula
 calibrated at start-up by a replica leg, a continuous-time comparator and a
 SystemVerilog search.
 
-**State: first cut of the whole circuit on transistors (schematic).** It calibrates
-itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners, and meets
-every binding row that has a bench; device-rating rows of the start-up benches are
-missed at ff_cold, and the model and the logic's flow are not built (see the table).
-The leg array is drawn (layout/leg_array.py, signed off as a block by
-signoff/leg_array.toml) and every bench now simulates its extraction on both
-outputs; the table below is still the schematic's run. What is not met or not built is listed in `signoff/pending`, which CI
-prints.
+**State: the whole circuit on transistors, the leg array drawn.** It calibrates
+itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners and at the
+crossings, and meets every binding row that has a bench, with the leg array
+extracted from its layout (layout/leg_array.py, signed off as a block by
+signoff/leg_array.toml) on both outputs and every other block from its schematic.
+Not built yet: the Python model, the logic's OpenROAD flow, and two of the four
+planted faults. What is not met or not built is listed in `signoff/pending`, which
+CI prints.
 
 ## Block diagram
 
@@ -42,78 +42,99 @@ splitter, replica with its leaf cells gate_drv and tgate, comparator, err_amp, b
 regulator, tx_analog; heltra_io is the
 logic's boundary in d_cosim, heltra_tx the whole IP), `rtl/` (heltra_cal, heltra_ctrl,
 heltra_logic), `benches/` (ngspice decks and the measurement scripts eye.py, cal.py),
-`layout/` (the leg array's drawing scripts), `tools/` (table, stimulus and
-rating-check generators), `signoff/` (sign-off
-configuration, locked limits, pending list), `tests/` (pytest, and the logic's Icarus
-test), `doc/` (design review table, failure notes).
+`layout/` (the leg array's drawing scripts), `tools/` (table, stimulus, rating-check
+and crossings-table generators), `signoff/` (sign-off configurations, locked limits,
+pending list), `crossings/` (the crossings' configuration, outside CI), `tests/`
+(pytest, the logic's Icarus test, planted faults in tests/faults/), `doc/` (design
+review table, failure notes, crossings, layout pictures).
 
 ## Results
 
-Every figure in the table is from the schematic (before the leg array was drawn;
-the extracted array's figures so far are under "Leg array layout" below). Run: `.ci/run` on a
-clean clone of this tree (its `signoff run signoff/heltra.toml`), on this machine,
-2026-12-22, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C; ss_hot: ss,
-1.08 V, 3.0 V, 85 C; ff_cold: ff, 1.32 V, 3.6 V, 0 C), mismatch rows at tt with 8
-fixed seeds. It ended SIGNOFF OPEN: every failing item is on the pending list.
+Run: `.ci/run` on a clean clone of this tree at commit 77cc5d7 (`make test`: its
+`signoff run signoff/leg_array.toml` and `signoff run signoff/heltra.toml`), on this
+machine, 2026-12-22, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C, wcs
+passives; ss_hot: ss, 1.08 V, 3.0 V, 85 C, wcs; ff_cold: ff, 1.32 V, 3.6 V, 0 C,
+bcs), mismatch rows at tt with 8 fixed seeds. Exit 0; heltra ended SIGNOFF OPEN
+(every failing item is on the pending list), leg_array SIGNOFF PASS. Netlist: every
+block from its schematic except the leg array, which is the extraction of its
+layout on both outputs (signoff reports such a row as "met on the schematic",
+since the other blocks are not drawn). Margin: distance of the worst figure from
+the limit.
 
-| row | limit | figure (worst, where) | all corners | status |
-|---|---|---|---|---|
-| function_tt: calibrates, PRBS7 at 5 Gb/s, bit errors | 0 | 0 (tt) | - | met |
-| function: the same at every corner | 0 | 0 | 0 / 0 / 0 / 0 | met |
-| eye (5 Gb/s, 0.5 pF per pad) | >= 0.70 | 0.939 (ss_hot) | tt 0.956, ss_cold 0.952, ff_cold 0.969 | met |
-| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | 16.7 mW (tt) | tt only (printed: ss_cold 13.9, ss_hot 14.2, ff_cold 19.4) | met |
-| z_up after calibration | 45-55 ohm | 50.82 (ss_cold) | 49.28-50.82 | met |
-| z_dn after calibration | 45-55 ohm | 50.56 (ff_cold) | 49.73-50.56 | met |
-| swing | >= 0.8 Vppd | 0.866 (ss_cold) | 0.866-0.872 | met |
-| cal_code (calibrated against best of a 32-code sweep) | <= 1 | 1 (ss_cold, one array) | 0 elsewhere | met |
-| legs | >= 25 | 30 (ff_cold) | 30-39 | met |
-| cal_code, z_up, z_dn, swing, 8 mismatch seeds at tt | as above | 0 codes; 49.88-50.38 ohm; 49.76-49.87 ohm; 0.863 V | - | met |
-| psrr at 1 MHz, both static states | >= 30 dB | 40.6 (ss_hot) | tt 46.2, ss_cold 44.0, ff_cold 47.7 | met |
-| phase_margin, no load and full load | >= 45 deg | 62.1 (ss_cold) | 62.1-80.6 | met |
-| logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 | no corner | met |
-| eye_8g (stretch) | >= 0.60 | -1.30 (ss_hot: 45 bit errors) | tt 0.73, ff_cold 0.89, ss_cold -1.25 | missed, gates nothing |
-| model_eye, slack_slow, slack_fast, route | | not built | | pending |
+| row | limit | worst (corner) | margin | other corners | netlist | status |
+|---|---|---|---|---|---|---|
+| function_tt: calibrates, PRBS7 at 5 Gb/s, bit errors | 0 at tt | 0 (tt) | 0 | - | extracted array | met |
+| function: the same at every corner | 0 | 0 | 0 | 0 / 0 / 0 / 0 | extracted array | met |
+| eye (5 Gb/s, 0.5 pF per pad, ratio of the DC swing) | >= 0.70 | 0.925 (ss_hot) | 0.225 | tt 0.950, ss_cold 0.937, ff_cold 0.962 | extracted array | met |
+| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | 16.2 mW (tt) | 3.8 mW | tt only (printed: ss_cold 13.5, ss_hot 13.8, ff_cold 18.8) | extracted array | met |
+| z_up after calibration | 45-55 ohm | 50.82 (ss_cold) | 4.18 | tt 50.04, ss_hot 50.01, ff_cold 49.28 | extracted array | met |
+| z_dn after calibration | 45-55 ohm | 50.56 (ff_cold) | 4.44 | tt 49.73, ss_cold 50.23, ss_hot 49.92 | extracted array | met |
+| swing | >= 0.8 Vppd | 0.866 (ss_cold) | 0.066 | 0.871-0.872 | extracted array | met |
+| cal_code (calibrated against the best of a 32-code sweep) | <= 1 | 1 (ss_cold, one array) | 0 | 0 elsewhere | extracted array | met |
+| legs | >= 25 | 30 (ff_cold) | 5 | tt 34, ss_cold 37-38, ss_hot 38-39 | extracted array | met |
+| cal_code, z_up, z_dn, swing: 8 mismatch seeds at tt | as above | 0 codes; 50.33; 49.80 ohm; 0.863 V | 1; 4.67; 4.80 ohm; 0.063 V | z_up 49.95-50.33, z_dn 49.80-49.91 | extracted array | met |
+| psrr at 1 MHz, both static states | >= 30 dB | 40.6 (ss_hot) | 10.6 dB | tt 46.2, ss_cold 44.0, ff_cold 47.7 | extracted array | met |
+| phase_margin, no load and full load | >= 45 deg | 62.1 (ss_cold) | 17.1 deg | 62.1-80.6 | schematic (regulator alone) | met |
+| logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 | 0 | no corner | Icarus | met |
+| eye_8g (stretch) | >= 0.60 | -1.93 (ss_hot, bit errors) | -2.53 | tt 0.715, ff_cold 0.865, ss_cold -1.72 | extracted array | missed, gates nothing |
+| model_eye, slack_slow, slack_fast, route | | not built | | | | pending |
 
 Project rows (signoff/heltra.toml), same run:
 
-| row | limit | figure | status |
-|---|---|---|---|
-| drift_z_up / drift_z_dn: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29-50.49 / 47.79-52.45 ohm | met |
-| startup (VDDA first) and startup_late (VDD first, RST_N released at VDDA 1.8 V): calibration lands, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | met |
-| startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702-0.8714 V | met |
-| startup, startup_late: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | this run: 3.6 V at ff_cold (the first cut of the comparator's power-down, XMND). Present comparator, single-corner runs after it: startup 3.21 V at ff_cold, 3.25 V at tt (the error amplifier's XMC4), 2.99 V at ss_hot; startup_late 3.00 V at ff_cold (the comparator's P1, off), 2.31 V at ss_cold | met at the corners rerun |
-| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | this run: 1.35 V at ff_cold (the first cut's lv stages on VDD). Present comparator (lv stages on VDRV): 0.99-1.01 V in startup at ff_cold, tt and ss_hot and startup_late at ff_cold and ss_cold | met at the corners rerun |
+| row | limit | worst (corner) | margin | netlist | status |
+|---|---|---|---|---|---|
+| drift_z_up: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29 (ff_cold); range 49.29-50.49 | 4.29 | extracted array | met |
+| drift_z_dn: the same | 45-55 ohm | 52.45 (tt); range 47.79-52.45 | 2.55 | extracted array | met |
+| startup (VDDA first), startup_late (VDD first, RST_N released at VDDA 1.8 V): CAL_DONE, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | - | extracted array | met |
+| startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702 (ss_cold) to 0.8714 (ff_cold) | 8.9 mV | extracted array | met |
+| startup: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | 3.246 V (tt, the error amplifier's XMC4) | 54 mV | extracted array | met |
+| startup_late: the same | <= 3.3 V | 2.996 V (ff_cold) | 0.30 V | extracted array | met |
+| startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | 1.004 V (ss_hot) | 0.32 V | extracted array | met |
 
-Other figures of the same run (not rows): top calibrates to codes 18/18 at tt (ss
-22-23/21-22, ff 14/14), CAL_DONE 13.05 us after RST_N release; the driver rail
-ripples 22-44 mVpp while sending (38 at tt; budget 20 mVpp, pending); with VDDA held
-at 1.8 V the rail is already at 0.843 V (ss_cold) to 0.863 V (ff_cold).
+Other figures of the same run (not rows): top calibrates to codes 18/18 at tt
+(ss_cold 22/21, ss_hot 23/22, ff_cold 14/14), CAL_DONE 14.05 us after the bench's
+reset release; the driver rail ripples 25-46 mVpp while sending (41 at tt; budget
+20 mVpp, pending); with VDDA held at 1.8 V the rail is already at 0.843 V (ss_cold)
+to 0.863 V (ff_cold).
+
+**Crossings** (`make crossings`, once, outside CI; doc/crossings.md, generated from
+its run folders): leg, reg, comp, replica, loop and cal at ss_cold, fast and hot at
+low supply, and slow MOS with bcs passives and fast MOS with wcs passives at 0 C and
+85 C: every item held (132 of 132; z 49.3-50.8 ohm, cal_code <= 1, phase margin
+>= 61.3 deg, legs 30-38). The comp bench at ss_cold failed once to converge with a
+project-wide simulator option and was run again after the fix (doc/failures.md).
+
+**Planted faults** (each a patch under tests/faults/ that the sign-off applies to a
+copy): cc_digit_dropped, the regulator's C_C drawn 64 x 6.4 um, caught by the
+phase_margin row (the loop bench on a patched tree, four corners: 31.0 deg at
+ss_cold); gate_bus_slot, the leg array's gate risers
+on the wrong bus slots, caught by LVS. Both caught in the CI run above.
+
+**Design review**: doc/design_review.rst, with DR1-DR9, R2-1, R2-2 and the review
+of the comparator change (R3-1 open, high: readiness can pass at VDDA 1.9-2.2 V
+while the comparator is still too slow for the search; signoff/pending).
 
 Block benches while designing (`signoff sim signoff/heltra.toml BENCH --corner C`,
-schematic), with the predriver and pull-up switch as now (three stages from D,
-10 um pull-up switch): drv at tt: gate edges 40.1/46.0 ps (PG/NG 20-80%), TXP/TXN
-skew 2.2 ps, DIN to output 301 ps, predrivers and splitter 9.05 mW; at ss_hot
-67.6/74.4 ps and 39.3 ps of skew, at ss_cold 41.3 ps (budgets 40 ps and 5 ps:
-missed), at ff_cold 27.7/33.7 ps and 5.3 ps. leg: 33.8 (pull-down) and 34.0
-(pull-up) legs for 50 ohm at tt, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; array
-output capacitance 560 fF at tt. comp at tt (present comparator, lv stages on
-VDRV): decision 52.0 ns, offset -0.025 mV, 29.2 uA from VDDA and 8.8 uA from VDRV;
-46 nA off. replica (both steps in DC on the replica alone, comparator as
-load): step 1 crosses at 33.80 legs at tt (37.17 ss_cold, 37.94 ss_hot, 30.33
-ff_cold), step 2 at 34.02 (38.62, 39.06, 29.50), 4.3-5.4 and 2.7-4.0 mV per leg at
-the comparator; quarter and half legs 0.257-0.260 and 0.505-0.509 legs; the
-comparator's input settles to 50 uV 2.6-12.6 ns after a code step.
+each run alone, not part of the CI run): drv at tt on the extracted array: gate
+edges 33.8/43.2 ps (PG/NG 20-80%), TXP/TXN skew 6.0 ps, predrivers and splitter
+8.39 mW; on the schematic array at ss_hot 67.6/74.4 ps and 39.3 ps of skew, at
+ss_cold 41.3 ps (budgets 40 ps and 5 ps: missed, pending). leg (extracted): 33.8
+(pull-down) and 34.0 (pull-up) legs for 50 ohm at tt, 37.2/38.6 at ss_cold,
+37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; array output capacitance 644 fF at tt
+(648, 651, 639; budget 800 fF). comp at tt (lv stages on VDRV): decision 52.0 ns,
+offset -0.025 mV, 29.2 uA from VDDA and 8.8 uA from VDRV; 46 nA off. replica
+(both steps in DC on the replica alone, comparator as load): step 1 crosses at
+33.80 legs at tt (37.17 ss_cold, 37.94 ss_hot, 30.33 ff_cold), step 2 at 34.02
+(38.62, 39.06, 29.50), 4.3-5.4 and 2.7-4.0 mV per leg at the comparator; quarter
+and half legs 0.257-0.260 and 0.505-0.509 legs.
 
-**Run time** (the CI run above, 8 cores, several runs at once, one ngspice thread
-each): `.ci/run` 1247 s (20.8 min) wall, of which the `signoff run` 1225 s; per
-run: top 3.8-4.0 min (budget 10), cal 4.7-7.2 min (budget 3: missed, pending),
-startup 3.2-3.8 min, startup_late 6.8-7.5 min, top8g 1.0-1.4 min, psrr 0.3-0.4 min,
-drift 0.7-0.8 min, loop under 2 s, logic 5 s. The per-point cost of top at tt is
-~23 ms: 10,108 timepoints, 7,064 of them in the 14 us of calibration (one to a few
-per CAL_CLK edge and per replica settling), 2,177 in the 33 ns of data. Redone
-budget (DR9): top 4 x 4 + cal 12 x 6 + startup 4 x 3.5 + startup_late 4 x 7 + top8g
-4 x 1.2 + psrr, drift, loop 4 x 1.2 = ~140 CPU-min, ~21 min on 8 cores before the
-model, the flow and the layout; the cal bench's transient is the line to cut next.
+**Run time** (the CI run above, 8 cores, one ngspice thread a run, with other drv
+and top runs on ~2 of the cores meanwhile): `.ci/run` 2219 s (37.0
+min) wall, over the 30 min budget (pending); the leg array's block sign-off 11 s.
+Per run (start of its deck to its log's end): top 7.3-7.9 min (budget 10), cal
+7.1-12.2 min (budget 3: missed, pending), startup 5.5-6.2 min, startup_late
+10.0-10.3 min, top8g 7.4-9.3 min (1.0-1.4 min on the schematic array before),
+drift 2.0-2.7 min, psrr 0.9-1.2 min, loop under 2 s, logic 5 s.
 
 ## Leg array layout
 
@@ -126,19 +147,10 @@ over the switches, tap strips, and one M3 gate bus a group fed at the centre; ea
 code group's legs are mirrored about the centre leg and interleaved with the base.
 `make gds` builds it: layout/devices.py makes the four devices from the kit's
 PCells (KLayout), layout/leg_array.py places and wires them (gdstk). 148.2 x 57.4 um
-(8,507 um2). `signoff run signoff/leg_array.toml`: DRC clean, LVS match, extraction,
-the leg counts at tt, ff_cold and ss_hot, and the layout fault (a gate riser slip,
-caught by LVS): SIGNOFF PASS in 8 s.
-
-On the extracted array (`signoff sim signoff/heltra.toml BENCH --corner C`, each run
-alone): leg: 33.8/34.0 legs (pull-down/pull-up) for 50 ohm at tt, 37.2/38.6 at
-ss_cold, 37.9/39.0 at ss_hot, 30.3/29.6 at ff_cold; output capacitance 644 fF at tt
-(648, 651, 639; budget 800 fF; the schematic without wire loads 520 fF). drv at tt:
-gate edges 33.8/43.2 ps, TXP/TXN skew 6.0 ps (budget 5 ps: missed, pending), 8.39
-mW. cal at tt: codes 18/18, z_up 50.04 ohm, z_dn 49.73 ohm, cal_code 0, swing 0.872
-V. top at tt: 0 bit errors, eye 0.950 of the DC swing, 16.2 mW, rail ripple 41 mVpp,
-5.4 min. The other corners and benches on the extracted array wait for the next
-whole run.
+(8,507 um2). `signoff run signoff/leg_array.toml` in the CI run: DRC clean, LVS
+match, extraction, the leg counts at tt, ff_cold and ss_hot (rows legs_dn and
+legs_up, 25..47), and the layout fault (a gate riser slip, caught by LVS): SIGNOFF
+PASS.
 
 ## Set-up
 
