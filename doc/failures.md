@@ -215,3 +215,56 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   diode). Fix: the option moved from signoff/heltra.toml into the decks that hold
   the leg array (benches/leg, drv, psrr, drift and tx_bench.inc; cal.py had it
   already); comp at ss_cold runs again (decision 51.5 ns).
+- **Predriver skew at ss: where the 39-41 ps came from.** Seen in the drv deck at
+  ss_hot and ss_cold, edge by edge on the nets the bench saves (PG0, NG0, TXP, TXN):
+  on every data edge the rising output is the early one (TXP on DIN rises, TXN on
+  DIN falls), by 4-19 ps after runs and by up to 41 ps after a single bit; at tt
+  the two agree within 2 ps, at ff_cold the rising output is 5 ps late. So it is
+  the predriver's own delay, not the legs' turn-on: the gate nets that must fall
+  (PG for a rising output) did so 23 ps before those that must rise at tt, ~35 ps
+  at ss and ~14 ps at ff_cold, while the rising output's lag behind its gate nets
+  (the pull-up legs' VSG is VDRV) stays ~20-25 ps at every corner. Cause: (1) the
+  offset is made by P/N ratios and scales with transistor speed; (2) at ss the
+  late-rising nets, and the splitter's transmission-gate net B, have not settled
+  after a single bit, so the next edge on the P side comes early.
+- **Predriver skew at ss, attempt 1: balanced stages with the falling-output delay
+  from rppd (not kept).** Idea: an RC delay of kit resistor into gate capacitance
+  varies less with the corner than a ratio. Change: every stage balanced (PG final
+  N 20 / P 40 um, NG final N 24 / P 52 um), an rppd in series with each PG NAND's
+  pull-up (0.72 kohm in the 16-leg groups, up to 3.6 kohm in the 1-leg group) and
+  with DN's pull-up (280 ohm), so that the nets behind them rise late. Drv bench: tt
+  32.1 ps of skew (2.2 before), edges 35.3/45.4 ps, 9.04 mW; at ss_hot single NG
+  pulses never switched and the bench's figures do not resolve. Cause: the rppd
+  slows the net it feeds and, through it, the next stage, so the delay came out
+  about twice the RC estimate at tt, and at ss it shrank the pull-down legs'
+  single-bit pulses (NG high) until they vanished.
+- **Predriver skew at ss, attempt 2: split PG final with a delayed PMOS gate (not
+  kept).** Change: the PG middle stage split into two inverters, one to the final
+  NMOS, one to the final PMOS through 500 ohm of rppd on its pull-down side, so the
+  final's PMOS turns on late (PG rises late by an RC delay) and never overlaps the
+  NMOS. Drv bench: tt 2.8 ps of skew, but PG edge 55.7 ps (40.1) and 9.10 mW (9.05);
+  at ss_hot single PG pulses were lost (figures do not resolve). Cause: the pull-up
+  legs turn off when PG passes ~0.4 V, early in its rise, so delaying PG's rise
+  hardly delays the falling output, while the slow PMOS gate slows all of PG's rise.
+- **Predriver skew at ss, attempt 3: splitter's true path widened, PG path
+  rebalanced (best of the three; not yet taken into the design, since it has not
+  been through the whole sign-off; open, 34/31 ps at ss_hot/ss_cold against 5 ps).** Change:
+  splitter first inverter 6/12 -> 9/18 um, gate 4/13.5 -> 8/26 um, output
+  inverters 14/24 -> 11/19 um, complement path 3/6, 3.5/6.5 -> 4/8, 4.5/8.5 um, the
+  outputs' cross-coupled pair removed (its fight cost ~0.06 mW at tt); predriver
+  PG middle stage 6.5/13 -> 7/12.5 um, PG final 26/34 -> 30.5/29.5 um (groups
+  scaled). Drv bench, before -> after: skew tt 2.2 -> 2.1 ps, ff_cold 5.3 -> 4.7,
+  ss_hot 39.3 -> 33.8, ss_cold 41.3 -> 30.9; PG/NG edges tt 40.1/46.0 ->
+  44.9/46.0 ps, ss_hot 67.6/74.4 -> 72.3/69.3, ff_cold 27.7/33.7 -> 30.6/33.8;
+  p_drv_mw 9.049 -> 8.993, p_vdrv_mw 4.614 -> 4.639 at tt. The splitter alone with
+  the old predriver gave 28.3 ps at ss_hot but 7.5 ps at ff_cold and 4.7 ps at tt,
+  hence the predriver change. Top bench: eye 0.9561 -> 0.9564 at tt and 0.939 ->
+  0.950 at ss_hot, no bit error, power 16.746 -> 16.744 mW at tt; VDRV ripple 38.0
+  -> 39.0 mVpp at tt, 27.0 -> 29.4 at ss_hot. Costs: DIN carries 39 um of gate
+  (27 before; din_edge_ps 36 -> 53 ps at tt with the drv bench's 3/6 um source);
+  the PG rising edge is 3-5 ps slower. All three on the schematic leg array. What is still missing: ratio variants of all
+  six stages (run on the drv deck at the four corners, not bench rows) lay on one
+  line, ss skew down ~2 ps for each ps the tt skew rises, with ff_cold following
+  tt, so no ratio gives 5 ps at ss with tt and ff_cold within 5 ps. It needs an
+  offset that keeps its size across corners and does not slow the net it sits on;
+  rppd delays did slow it (attempts 1 and 2). Three attempts recorded; stopped here.
