@@ -40,13 +40,8 @@ Heltra drift: impedance after calibration when the die warms and VDD falls
 *   drift_vdrv_v             the rail at the measuring end
 * and tcheck_z_up_ohm, tcheck_z_dn_ohm (0 C, then 85 C; VDD 1.32 V, cold codes),
 * tcheck_up_pct, tcheck_dn_pct (their change from 0 C to 85 C).
-* rshunt: 1 Tohm from every node to ground (1 pA/V). The extracted leg array holds
-* each rppd body as a floating net (only coupling capacitors, tied to ground by
-* the extraction's 1e15 ohm); with those alone a transient took ~4.5x as long a
-* timepoint (drv bench at tt: 6.6 min against 1.4 min on the schematic). Only the
-* decks that hold the array carry it: the comp bench at ss_cold stopped on
-* "timestep too small" at the comparator's turn-on with it.
-.option rshunt=1e12
+* the extracted leg array's simulator option (why: benches/rshunt.inc)
+.include rshunt.inc
 .include ../analog/bias.sp
 .include ../analog/regulator.sp
 

@@ -23,13 +23,8 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  swing_mvppd             differential peak-to-peak, settled, at the ends of the
 *                          four-bit runs
 *  din_edge_ps             20-80% edge of DIN at the splitter input
-* rshunt: 1 Tohm from every node to ground (1 pA/V). The extracted leg array holds
-* each rppd body as a floating net (only coupling capacitors, tied to ground by
-* the extraction's 1e15 ohm); with those alone a transient took ~4.5x as long a
-* timepoint (drv bench at tt: 6.6 min against 1.4 min on the schematic). Only the
-* decks that hold the array carry it: the comp bench at ss_cold stopped on
-* "timestep too small" at the comparator's turn-on with it.
-.option rshunt=1e12
+* the extracted leg array's simulator option (why: benches/rshunt.inc)
+.include rshunt.inc
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}

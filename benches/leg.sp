@@ -11,13 +11,8 @@ Heltra leg array: output impedance against code, drift after calibration, output
 * (one code held, 85 C/1.08 V against 0 C/1.32 V), cout_ff (pad capacitance from
 * an AC run at 2.5 GHz, the Nyquist frequency of 5 Gb/s, output driven low at
 * the calibration code 18).
-* rshunt: 1 Tohm from every node to ground (1 pA/V). The extracted leg array holds
-* each rppd body as a floating net (only coupling capacitors, tied to ground by
-* the extraction's 1e15 ohm); with those alone a transient took ~4.5x as long a
-* timepoint (drv bench at tt: 6.6 min against 1.4 min on the schematic). Only the
-* decks that hold the array carry it: the comp bench at ss_cold stopped on
-* "timestep too small" at the comparator's turn-on with it.
-.option rshunt=1e12
+* the extracted leg array's simulator option (why: benches/rshunt.inc)
+.include rshunt.inc
 
 VDD  vdd 0 {vdd}
 * driver rail from a bench source at the regulated level

@@ -30,13 +30,8 @@ Heltra PSRR: 1.2 V supply to the driver rail at 1 MHz, output held in each stati
 * i_vdrv_ma (current from VDRV through the arrays: the load current, the only DC
 * path from the rail through the legs), i_vdd_ma (total from the VDD pin),
 * z_up_ohm, z_dn_ohm (at the picks), psrr_db.
-* rshunt: 1 Tohm from every node to ground (1 pA/V). The extracted leg array holds
-* each rppd body as a floating net (only coupling capacitors, tied to ground by
-* the extraction's 1e15 ohm); with those alone a transient took ~4.5x as long a
-* timepoint (drv bench at tt: 6.6 min against 1.4 min on the schematic). Only the
-* decks that hold the array carry it: the comp bench at ss_cold stopped on
-* "timestep too small" at the comparator's turn-on with it.
-.option rshunt=1e12
+* the extracted leg array's simulator option (why: benches/rshunt.inc)
+.include rshunt.inc
 .include ../analog/bias.sp
 .include ../analog/regulator.sp
 

@@ -27,13 +27,8 @@
 * 2 us of calibration at tt this cut the run time from 150 s to ~100 s each; the
 * top bench's figures at both settings are in the README.
 .option reltol=1e-3 xtrtol=7
-* rshunt: 1 Tohm from every node to ground (1 pA/V). The extracted leg array holds
-* each rppd body as a floating net (only coupling capacitors, tied to ground by
-* the extraction's 1e15 ohm); with those alone a transient took ~4.5x as long a
-* timepoint (drv bench at tt: 6.6 min against 1.4 min on the schematic). Only the
-* decks that hold the array carry it: the comp bench at ss_cold stopped on
-* "timestep too small" at the comparator's turn-on with it.
-.option rshunt=1e12
+* the extracted leg array's simulator option (why: benches/rshunt.inc)
+.include rshunt.inc
 .include ../analog/heltra_tx.sp
 .model heltra_logic d_cosim simulation="ivlng" sim_args=["heltra_logic.vvp"] delay=200p
 
