@@ -12,7 +12,7 @@ CONFIG := signoff/heltra.toml
 # a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test crossings clean
+.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test crossings plots datasheet clean
 
 all: main
 
@@ -37,6 +37,17 @@ build/gds/leg_array.gds: layout/leg_array.py build/gds/leg_devices.gds
 # the committed picture of the layout (KLayout's module renders it)
 layout-png: gds
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/leg_array.gds doc
+
+# the datasheet's curves (doc/*.png, generated) from the last whole sign-off run
+# (build/signoff/heltra/spec) and the model's parameters that its model bench wrote
+SPEC_RUN := build/signoff/heltra/spec
+plots:
+	$(PYTHON) tools/plots.py $(SPEC_RUN) doc
+
+# the datasheet's table of electrical characteristics from the same run; RUN names it
+RUN ?= sign-off run in $(SPEC_RUN)
+datasheet:
+	$(PYTHON) tools/datasheet.py $(SPEC_RUN)/values.csv "$(RUN)" doc/datasheet.md
 
 # the logic's self-checking Icarus test
 logic-test:

@@ -82,5 +82,10 @@ echo "gain1m_db = $&g1mn"
 echo "gain1m_db = $&g1mf"
 echo "gdc_nl_db = $&gdcn"
 echo "gdc_fl_db = $&gdcf"
+* the curves for the datasheet's loop-gain plot (tools/plots.py reads loop.dat in
+* the run folder): frequency, gain (dB) and phase (deg), no load then full load
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tndb tnph tfdb tfph
 .endc
 .end

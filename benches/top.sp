@@ -64,6 +64,17 @@ echo "t_cal_done_us = $&tdus"
 echo "vdrv_v = $&vdrv_mean"
 let rip = vdrv_pp*1e3
 echo "vdrv_ripple_mvpp = $&rip"
+* power by rail over the measured PRBS7 period (the datasheet's table)
+let pvdd = -v(vdd)*i(VDD)
+let pvdda = -v(vdda)*i(VDDA)
+let tp0 = tdata + nwarm*ui
+let tp1 = tdata + (nwarm + nprbs)*ui
+meas tran pvdd_avg avg pvdd from=$&tp0 to=$&tp1
+meas tran pvdda_avg avg pvdda from=$&tp0 to=$&tp1
+let pv = pvdd_avg*1e3
+let pa = pvdda_avg*1e3
+echo "power_vdd_mw = $&pv"
+echo "power_vdda_mw = $&pa"
 .endc
 * the waves for the eye (eye.py interpolates between the simulator's points)
 .include eye_out.inc
