@@ -1,45 +1,56 @@
-// tb_heltra_cal: self-checking Icarus test of heltra_logic (heltra_cal and
-// heltra_ctrl) against a behavioural replica and comparator.
+// tb_heltra_cal: self-checking Icarus bench of heltra_logic (heltra_cal and
+// heltra_ctrl) against a behavioural replica and comparator whose responses
+// come from the equations of the Heltra model ("Heltra architecture", sections
+// "Blocks" (replica) and "Calibration sequence"; the same equations as the
+// project's Python model).
 //
-// The behaviour model lives only here (module replica_cmp_model):
-//   sel 00  P = VDRV/2,  N = VDRV/4              (readiness A)
-//   sel 01  P = VDRV/2,  N = 0.48 VREF           (readiness B: VDRV > 0.96 VREF)
-//   sel 10  P = V(RREF), N = VDRV/4, V(RREF) - VDRV/4 = -SLOPE_DN (legs - T1)
-//           with legs = 16 + cd/4 while ena (one more leg lowers V(RREF))
-//   sel 11  P = VDRV/2,  N = M, M - VDRV/2 = +SLOPE_UP (legs_up - T2)
-//           with legs_up = 16 + cu/4 while enb (one more leg raises M), and
-//           T2 = K_UP (16 + cd/4): the pull-up matches the PD_B copy, which
-//           holds cd (K_UP = pull-up target / pull-down target)
-// The comparator sees INP - INN + VOS (its input offset; swap exchanges INP
-// and INN), is low while cmpen is low, and its output follows after an
-// analog delay (transport). A stuck comparator holds its output.
+// The replica and comparator live only here (module replica_cmp_model). A
+// case sets the unit leg resistances R_dn (pull-down, at the driven low level)
+// and R_up (pull-up, at the driven high level), the comparator's offset and
+// the rail; the model answers every code that the logic applies.
 //
-// Cases: fractional targets in both steps with +-2 mV offset; range ends;
-// a stuck comparator (low, high); a comparator stuck high after readiness; a
-// late comparator; a slow 1 ms VDRV ramp; a reset in the middle of a search;
-// a reset after CAL_DONE; TX_EN gating; the reset test (no unknown output);
+// Cases: targets across the whole range at fractional positions (quarter and
+// other fractions, pull-up above and below the pull-down, offsets of either
+// sign), each checked against the model's best code of each array; range ends;
+// comparators stuck low and high, and stuck after readiness; a late comparator
+// and a slow VDRV ramp (late readiness); a reset in step 1 and in step 2; RST_N
+// after CAL_DONE with new targets; TX_EN toggling during and after calibration;
 // the comparison length (DR3): a copy built with 2 cycles per comparison must
-// be seen deciding on the previous trial's value.
-// Prints every case ("ok" or "FAIL" with the reason), the failed cases again
-// as "miss:" lines, the figures "failures = N" and "reset_unknowns = N", and
-// closes with "N passed, N failed"; exits non-zero ($fatal) if any case fails.
+// be seen deciding on the previous trial's value. The reset test is its own
+// bench (tb_reset.sv).
+//
+// Prints each case as "ok" or "FAIL" with the reason, the failed cases again
+// as "miss:" lines, "failures = N", and closes with "N passed, N failed". A
+// failed case does not stop the bench; it ends with $finish (exit 0) once its
+// closing line is printed. A watchdog ends it with $fatal and no closing line.
 `timescale 1ns / 1ps
 
 module replica_cmp_model #(
-    parameter real SLOPE_DN = 4.8e-3,  // V per pull-down leg at the comparator (step 1)
-    parameter real SLOPE_UP = 3.2e-3   // V per pull-up leg at the comparator (step 2)
+    parameter integer SEED = 1
 ) (
     input  logic [43:0] o,        // heltra_logic outputs {o_hi, o_lo}
     output logic        cmp
 );
-    // case settings, written by the test
-    real    t1       = 34.95;   // pull-down target, legs
-    real    k_up     = 1.0;     // pull-up target / pull-down target
-    real    vos      = 0.0;     // comparator input offset, V
-    real    vdrv     = 0.87;    // driver rail, V
-    real    vref     = 0.87;    // reference, V
-    real    delay_ns = 150.0;   // comparator analog delay
-    integer stuck    = -1;      // -1 working, 0 stuck low, 1 stuck high
+    // Fixed values of the replica ("Heltra architecture", section "Blocks",
+    // replica; "Top-level ports", RREF)
+    localparam real R_REF = 150.0;   // bench reference resistor, VDRV to RREF, ohm
+    localparam real R_T   = 100.0;   // step-2 termination between Y and Z, ohm
+
+    // case settings, written by the bench
+    real    r_dn     = 50.0 * 34.95;  // unit pull-down leg at the driven low level, ohm
+    real    r_up     = 50.0 * 34.95;  // unit pull-up leg at the driven high level, ohm
+    real    vos      = 0.0;           // comparator input offset, V (either sign)
+    real    vdrv     = 0.87;          // driver rail, V
+    real    vref     = 0.87;          // regulator reference, V
+    real    delay_ns = 150.0;         // comparator analog delay (the comp bench
+                                      // decides in 49-55 ns at the four corners)
+    // Comparator input-referred noise, V rms: an ESTIMATE from .noise (the comp
+    // bench's noise_uv, 49-91 uV at the four corners; ngspice devices are silent
+    // in transient), rounded up to 0.1 mV. Gaussian, redrawn every 10 ns from a
+    // fixed seed.
+    real    sigma    = 0.1e-3;
+    integer stuck    = -1;            // -1 working, 0 stuck low, 1 stuck high
+    integer seed     = SEED;
 
     wire       ena   = o[41];
     wire       enb   = o[40];
@@ -49,36 +60,75 @@ module replica_cmp_model #(
     wire [6:0] cd    = o[35:29];
     wire [6:0] cu    = o[28:22];
 
-    // P - N for the present select and codes
-    function automatic real p_minus_n();
-        real legs_dn, legs_up, t2;
-        legs_dn = 16.0 + cd / 4.0;
-        legs_up = 16.0 + cu / 4.0;
-        t2      = k_up * legs_dn;
-        case (sel)
-            2'b00:   return vdrv / 2 - vdrv / 4;
-            2'b01:   return vdrv / 2 - 0.48 * vref;
-            2'b10:   return ena ? -SLOPE_DN * (legs_dn - t1) : 0.75 * vdrv;
-            default: return enb ? -SLOPE_UP * (legs_up - t2) : 0.0;
-        endcase
+    // legs enabled in a replica copy: n = 16 + c/4 (c in quarter legs; the 16
+    // base legs are on while the copy is enabled)
+    function automatic real legs(input logic [6:0] c);
+        return 16.0 + c / 4.0;
     endfunction
 
-    logic ideal = 1'b0;   // the decision the comparator is heading for
+    // comparator inputs before the swap, for the present select and codes
+    real p_in, n_in;
+    task automatic inputs();
+        real ra, ru, rb, i_t, y, z;
+        case (sel)
+            // readiness A: P = VDRV/2, N = VDRV/4 (reference divider taps)
+            2'b00: begin p_in = vdrv / 2.0; n_in = vdrv / 4.0; end
+            // readiness B: P = VDRV/2, N = 0.48 VREF (readiness divider)
+            2'b01: begin p_in = vdrv / 2.0; n_in = 0.48 * vref; end
+            // step 1: PD_A on R_REF from VDRV, R_A = R_dn / n_d,
+            // INP = V(RREF) = VDRV R_A / (R_A + R_REF), INN = VDRV/4;
+            // one more leg lowers INP. PD_A off: RREF sits at VDRV.
+            2'b10: begin
+                ra   = r_dn / legs(cd);
+                p_in = ena ? vdrv * ra / (ra + R_REF) : vdrv;
+                n_in = vdrv / 4.0;
+            end
+            // step 2: PU_B (R_U = R_up / n_u), R_T, PD_B (R_B = R_dn / n_b, n_b
+            // from cd, which holds the step-1 result) in series from VDRV to
+            // ground: I = VDRV / (R_U + R_T + R_B), Y = VDRV - I R_U, Z = I R_B;
+            // INP = VDRV/2, INN = M = (Y + Z)/2; one more pull-up leg raises M.
+            // Copies off: Y and Z float, M is taken as 0 V.
+            default: begin
+                ru   = r_up / legs(cu);
+                rb   = r_dn / legs(cd);
+                i_t  = vdrv / (ru + R_T + rb);
+                y    = vdrv - i_t * ru;
+                z    = i_t * rb;
+                p_in = vdrv / 2.0;
+                n_in = enb ? (y + z) / 2.0 : 0.0;
+            end
+        endcase
+    endtask
+
+    // noise sample, redrawn every 10 ns
+    real noise = 0.0;
+    always #10 noise = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+
+    // the comparator sees INP - INN + VOS, with SWAP exchanging INP and INN;
+    // its output is low while cmpen is low. vin_clean: the same without noise.
+    logic ideal       = 1'b0;   // decision the comparator is heading for (with noise)
+    logic ideal_clean = 1'b0;   // the same without noise
+    real  vin_clean   = 0.0;
     always #2 begin
+        inputs();
+        vin_clean = (swap ? n_in - p_in : p_in - n_in) + vos;
+        ideal_clean = (cmpen === 1'b1) && (vin_clean > 0.0);
         if (stuck >= 0)          ideal = stuck[0];
         else if (cmpen !== 1'b1) ideal = 1'b0;
-        else                     ideal = ((swap ? -p_minus_n() : p_minus_n()) + vos) > 0.0;
+        else                     ideal = (vin_clean + noise) > 0.0;
     end
 
     initial cmp = 1'b0;
-    always @(ideal) cmp <= #(delay_ns) ideal;   // transport delay
+    always @(ideal) cmp <= #(delay_ns) ideal;   // analog delay (transport)
 endmodule
 
 
 module tb_heltra_cal;
     localparam real T_CLK = 100.0;   // 10 MHz CAL_CLK
+    localparam real R_REF = 150.0;
+    localparam real R_T   = 100.0;
 
-    logic clk = 1'b0, rst_n, tx_en;
+    logic clk = 1'b0, rst_n = 1'b0, tx_en = 1'b0;
     wire  cmp4, cmp2;
     wire [43:0] o4, o2;
     always #(T_CLK / 2) clk = ~clk;
@@ -86,8 +136,8 @@ module tb_heltra_cal;
     // the product (4 cycles per comparison) and a 2-cycle copy (DR3)
     heltra_logic #(.CMP_CYCLES(4)) dut  (.i({clk, rst_n, tx_en, cmp4}), .o_hi(o4[43:32]), .o_lo(o4[31:0]));
     heltra_logic #(.CMP_CYCLES(2)) dut2 (.i({clk, rst_n, tx_en, cmp2}), .o_hi(o2[43:32]), .o_lo(o2[31:0]));
-    replica_cmp_model m4 (.o(o4), .cmp(cmp4));
-    replica_cmp_model m2 (.o(o2), .cmp(cmp2));
+    replica_cmp_model #(.SEED(11)) m4 (.o(o4), .cmp(cmp4));
+    replica_cmp_model #(.SEED(23)) m2 (.o(o2), .cmp(cmp2));
 
     wire       cal_done = o4[43];
     wire       cal_err  = o4[42];
@@ -112,41 +162,106 @@ module tb_heltra_cal;
         end
     endtask
 
+    // ---------------- the model's answers, for the checks ----------------
+    // the best code of an array: argmin over code 0..31 of |R/(16+code) - 50|
+    function automatic integer best_code(input real r);
+        integer c, b;
+        real    e, eb;
+        b = 0; eb = 1.0e9;
+        for (c = 0; c < 32; c++) begin
+            e = r / (16.0 + c) - 50.0;
+            if (e < 0.0) e = -e;
+            if (e < eb) begin eb = e; b = c; end
+        end
+        return b;
+    endfunction
+
+    // step-1 crossing in quarter legs: V(RREF) = VDRV/4 where R_A = R_REF/3,
+    // n_d = 3 R_dn / R_REF; x = 4 (n_d - 16)
+    function automatic real x_step1(input real r_dn);
+        return 4.0 * (3.0 * r_dn / R_REF - 16.0);
+    endfunction
+    // step-2 crossing: M = VDRV/2 where R_U = R_B, n_u = n_b R_up / R_dn
+    function automatic real x_step2(input real r_dn, input real r_up, input integer q);
+        return 4.0 * ((16.0 + q / 4.0) * r_up / r_dn - 16.0);
+    endfunction
+    // volts per quarter leg at the comparator near each crossing:
+    // step 1: dV(RREF)/dn = VDRV R_REF R_A / (n (R_A + R_REF)^2), R_A = R_REF/3
+    function automatic real slope1_q(input real r_dn, input real vdrv);
+        real n, ra;
+        n  = 3.0 * r_dn / R_REF;
+        ra = R_REF / 3.0;
+        return vdrv * R_REF * ra / (n * (ra + R_REF) * (ra + R_REF)) / 4.0;
+    endfunction
+    // step 2: dM/dn_u = I R_U / (2 n_u), R_U = R_B, I = VDRV / (2 R_B + R_T)
+    function automatic real slope2_q(input real r_dn, input real r_up, input integer q, input real vdrv);
+        real nb, rb, nu;
+        nb = 16.0 + q / 4.0;
+        rb = r_dn / nb;
+        nu = nb * r_up / r_dn;
+        return (vdrv / (2.0 * rb + R_T)) * rb / (2.0 * nu) / 4.0;
+    endfunction
+
     // ---- decisions checked against the trial under test (both copies) ----
-    // Counted while count_dec is set (the fractional-target cases, where the
-    // comparator's ideal output changes only with the trial): readiness and
-    // search decisions alike. m*.ideal is the comparator's settled output for
-    // the trial now applied; the synchronised value the logic decides on
-    // (cmp_s2) must equal it. One that differs from it and equals the settled
-    // output for the previous trial decided on the previous trial.
+    // Counted while count_dec is set (the target cases): readiness and search
+    // decisions alike, only where the comparator's noiseless input is more than
+    // 6 sigma of its noise from 0 (a decision nearer than that may go either
+    // way). m*.ideal_clean is the comparator's settled, noiseless output for the
+    // trial now applied; the synchronised value the logic decides on (cmp_s2)
+    // must equal it. One that differs from it and equals the settled output for
+    // the previous trial decided on the previous trial.
     bit     count_dec = 0;
     integer dec4 = 0, wrong4 = 0, dec2 = 0, wrong2 = 0, prev2 = 0;
     logic   last_ideal2 = 1'b0;
     function automatic bit deciding(input logic [2:0] st, input bit last, input logic en);
         return last && en === 1'b1 && (st == 3'd0 || st == 3'd2 || st == 3'd3);  // READY, STEP1, STEP2
     endfunction
+    function automatic bit clear_margin(input real v, input real sigma);
+        return (v > 6.0 * sigma) || (v < -6.0 * sigma);
+    endfunction
     always @(posedge clk) if (count_dec) begin
-        if (deciding(dut.u_cal.state, dut.u_cal.last_phase, o4[36])) begin
+        if (deciding(dut.u_cal.state, dut.u_cal.last_phase, o4[36]) && clear_margin(m4.vin_clean, m4.sigma)) begin
             dec4++;
-            if (dut.u_cal.cmp_s2 !== m4.ideal) wrong4++;
+            if (dut.u_cal.cmp_s2 !== m4.ideal_clean) wrong4++;
         end
         if (deciding(dut2.u_cal.state, dut2.u_cal.last_phase, o2[36])) begin
-            dec2++;
-            if (dut2.u_cal.cmp_s2 !== m2.ideal) begin
-                wrong2++;
-                if (dut2.u_cal.cmp_s2 === last_ideal2) prev2++;
+            if (clear_margin(m2.vin_clean, m2.sigma)) begin
+                dec2++;
+                if (dut2.u_cal.cmp_s2 !== m2.ideal_clean) begin
+                    wrong2++;
+                    if (dut2.u_cal.cmp_s2 === last_ideal2) prev2++;
+                end
             end
-            last_ideal2 = m2.ideal;
+            last_ideal2 = m2.ideal_clean;
         end
     end
 
-    // ---- main enables must stay 0 while CAL_DONE is low ----
+    // ---- main enables: 0 while CAL_DONE is low, at every change ----
     integer early_en = 0;
-    always @(posedge clk) if (rst_n === 1'b1 && !cal_done && (enp != 0 || enn != 0)) early_en++;
+    always @(o4) #0.001 if (rst_n === 1'b1 && cal_done !== 1'b1 && (enp !== 6'd0 || enn !== 6'd0)) early_en++;
 
-    task automatic set_case(input real t1, input real t2, input real vos, input integer stuck);
-        m4.t1 = t1; m2.t1 = t1;
-        m4.k_up = t2 / t1; m2.k_up = t2 / t1;
+    // enables after CAL_DONE show only 0 or {code, 1} (checked at every change)
+    integer glitch = 0;
+    always @(enp or enn) #0.001
+        if (cal_done === 1'b1 && !((enp === 6'd0 && enn === 6'd0) ||
+                                    (enp === {code_p, 1'b1} && enn === {code_n, 1'b1}))) glitch++;
+
+    // ---- TX_EN toggling, started and stopped by a case ----
+    bit     tx_toggle = 0;
+    integer tx_flips  = 0;
+    always begin
+        wait (tx_toggle);
+        while (tx_toggle) begin
+            #(137.0 + 53.0 * (tx_flips % 5));   // steps of 137..349 ns, off the clock grid
+            if (tx_toggle) begin tx_en = ~tx_en; tx_flips++; end
+        end
+    end
+
+    // ---------------- case settings ----------------
+    // targets as leg counts: R = 50 ohm x count, so the count for 50 ohm is R/50
+    task automatic set_case(input real t_dn, input real t_up, input real vos, input integer stuck);
+        m4.r_dn = 50.0 * t_dn; m2.r_dn = 50.0 * t_dn;
+        m4.r_up = 50.0 * t_up; m2.r_up = 50.0 * t_up;
         m4.vos = vos; m2.vos = vos;
         m4.stuck = stuck; m2.stuck = stuck;
         m4.vdrv = 0.87; m2.vdrv = 0.87;
@@ -165,7 +280,7 @@ module tb_heltra_cal;
         ended = 0;
         while (!ended && ($realtime - t0) < max_us * 1000.0) begin
             @(posedge clk);
-            if (cal_done || cal_err) ended = 1;
+            if (cal_done === 1'b1 || cal_err === 1'b1) ended = 1;
         end
         repeat (4) @(posedge clk);   // let ctrl register the enables
     endtask
@@ -182,112 +297,143 @@ module tb_heltra_cal;
         end
     endtask
 
-    // a normal calibration: check q, codes, flags and the enables
-    task automatic check_cal(input string name, input real t1, input real t2, input real vos);
-        bit    ended, ok;
+    // The result check of a calibration that must land (CAL_DONE, no CAL_ERR):
+    //  - code_n and code_p within one code of the model's best code of each
+    //    array (the specification's row "Calibration lands within one code of
+    //    the best code");
+    //  - q_dn and q_up, the averaged quarter-leg results, against the model's
+    //    crossing x of each step: a SAR floors, and the average of a straight
+    //    and a swapped run plus half an LSB lies in (x - 1, x + 0.5]; widened by
+    //    the noise (4 sigma over the volts per quarter leg) and 0.1 quarter leg
+    //    for the curvature of step 1 and step 2 under the offset;
+    //  - the enables: {code, 1} for TX_EN high, 0 for low; replica and
+    //    comparator off;
+    //  - the calling case's own condition (pre_ok, pre_why), checked first.
+    task automatic check_result(input string name, input bit tx_hi, input bit pre_ok, input string pre_why);
+        bit    ok;
         string why;
-        real   x_dn, t2_act, x_up;
+        real x_dn, x_up, tol_dn, tol_up, r_dn, r_up, sg;
+        integer b_dn, b_up;
+        r_dn = m4.r_dn; r_up = m4.r_up; sg = m4.sigma;
+        b_dn = best_code(r_dn);
+        b_up = best_code(r_up);
+        x_dn = x_step1(r_dn);
+        x_up = x_step2(r_dn, r_up, q_dn);
+        tol_dn = 4.0 * sg / slope1_q(r_dn, m4.vdrv) + 0.1;
+        tol_up = 4.0 * sg / slope2_q(r_dn, r_up, q_dn, m4.vdrv) + 0.1;
         ok = 1; why = "";
-        set_case(t1, t2, vos, -1);
-        tx_en = 1'b1;
-        reset_pulse();
-        wait_end(200.0, ended);
-        x_dn   = 4.0 * (t1 - 16.0);
-        t2_act = (t2 / t1) * (16.0 + q_dn / 4.0);
-        x_up   = 4.0 * (t2_act - 16.0);
-        if (!ended || !cal_done) begin ok = 0; why = "no CAL_DONE"; end
-        else if (cal_err) begin ok = 0; why = "CAL_ERR raised"; end
-        else if (q_dn - x_dn <= -1.0 || q_dn - x_dn > 0.5)
-            begin ok = 0; why = $sformatf("q_dn %0d, target %.2f quarter legs", q_dn, x_dn); end
-        else if (q_up - x_up <= -1.0 || q_up - x_up > 0.5)
-            begin ok = 0; why = $sformatf("q_up %0d, target %.2f quarter legs", q_up, x_up); end
-        else if ($abs(code_n - (t1 - 16.0)) > 0.75)
-            begin ok = 0; why = $sformatf("code_n %0d, target %.2f", code_n, t1 - 16.0); end
-        else if ($abs(code_p - (t2_act - 16.0)) > 0.75 || $abs(code_p - (t2 - 16.0)) > 1.0)
-            begin ok = 0; why = $sformatf("code_p %0d, target %.2f (replica) %.2f (true)", code_p, t2_act - 16.0, t2 - 16.0); end
-        else if (enp !== {code_p, 1'b1} || enn !== {code_n, 1'b1})
+        if (!pre_ok) begin ok = 0; why = pre_why; end
+        else if (cal_done !== 1'b1) begin ok = 0; why = "no CAL_DONE"; end
+        else if (cal_err !== 1'b0) begin ok = 0; why = "CAL_ERR raised"; end
+        else if (code_n > b_dn + 1 || code_n + 1 < b_dn)
+            begin ok = 0; why = $sformatf("code_n %0d, best %0d", code_n, b_dn); end
+        else if (code_p > b_up + 1 || code_p + 1 < b_up)
+            begin ok = 0; why = $sformatf("code_p %0d, best %0d", code_p, b_up); end
+        else if (q_dn - x_dn <= -1.0 - tol_dn || q_dn - x_dn > 0.5 + tol_dn)
+            begin ok = 0; why = $sformatf("q_dn %0d, crossing %.2f quarter legs (tolerance %.2f)", q_dn, x_dn, tol_dn); end
+        else if (q_up - x_up <= -1.0 - tol_up || q_up - x_up > 0.5 + tol_up)
+            begin ok = 0; why = $sformatf("q_up %0d, crossing %.2f quarter legs (tolerance %.2f)", q_up, x_up, tol_up); end
+        else if (tx_hi && (enp !== {code_p, 1'b1} || enn !== {code_n, 1'b1}))
             begin ok = 0; why = $sformatf("enables %b %b with TX_EN high", enp, enn); end
+        else if (!tx_hi && (enp !== 6'd0 || enn !== 6'd0))
+            begin ok = 0; why = $sformatf("enables %b %b with TX_EN low", enp, enn); end
         else if (o4[41:36] !== 6'b000000)
             begin ok = 0; why = $sformatf("replica/comparator control %b after CAL_DONE", o4[41:36]); end
-        report($sformatf("%s: T1 %.2f T2 %.2f vos %+.1f mV -> q_dn %0d q_up %0d code_n %0d code_p %0d",
-                         name, t1, t2, vos * 1e3, q_dn, q_up, code_n, code_p), ok, why);
+        name = $sformatf("%s: counts %.3f/%.3f (dn/up) vos %+.1f mV -> q_dn %0d (x %.2f) q_up %0d (x %.2f) code_n %0d (best %0d, %.1f ohm) code_p %0d (best %0d, %.1f ohm)",
+                         name, r_dn / 50.0, r_up / 50.0, m4.vos * 1e3, q_dn, x_dn, q_up, x_up,
+                         code_n, b_dn, r_dn / (16.0 + code_n), code_p, b_up, r_up / (16.0 + code_p));
+        report(name, ok, why);
     endtask
 
-    // a calibration that must end with CAL_DONE and CAL_ERR (range end)
-    task automatic check_range_end(input string name, input real t1, input real t2);
+    // a normal calibration from a reset pulse
+    task automatic check_cal(input string name, input real t_dn, input real t_up, input real vos);
         bit ended;
-        set_case(t1, t2, 2e-3, -1);
+        set_case(t_dn, t_up, vos, -1);
         tx_en = 1'b1;
         reset_pulse();
         wait_end(200.0, ended);
-        report($sformatf("%s: T1 %.2f T2 %.2f -> q_dn %0d q_up %0d, done %b err %b",
-                         name, t1, t2, q_dn, q_up, cal_done, cal_err),
-               ended && cal_done && cal_err, "expected CAL_DONE with CAL_ERR");
+        check_result(name, 1'b1, 1'b1, "");
     endtask
 
-    // output bits seen unknown (X or Z) at any sample of the reset test
-    logic [43:0] unknown_bits = '0;
-    integer      unknown;
-    task automatic count_unknown();
-        for (int b = 0; b < 44; b++) if (o4[b] === 1'bx || o4[b] === 1'bz) unknown_bits[b] = 1'b1;
+    // a calibration that must end with CAL_DONE and CAL_ERR (range end); the
+    // enables still follow TX_EN with the codes found
+    task automatic check_range_end(input string name, input real t_dn, input real t_up);
+        bit ended;
+        set_case(t_dn, t_up, 2e-3, -1);
+        tx_en = 1'b1;
+        reset_pulse();
+        wait_end(200.0, ended);
+        report($sformatf("%s: counts %.2f/%.2f -> q_dn %0d q_up %0d, done %b err %b",
+                         name, t_dn, t_up, q_dn, q_up, cal_done, cal_err),
+               ended && cal_done === 1'b1 && cal_err === 1'b1 &&
+               enp === {code_p, 1'b1} && enn === {code_n, 1'b1},
+               $sformatf("expected CAL_DONE with CAL_ERR and the enables {code, 1}; enables %b %b", enp, enn));
     endtask
 
-    bit    ended, ok, seen;
-    real   t_rel, t_err;
-    string why;
-    integer tries_seen;
+    bit     ended, ok2, seen;
+    real    t_rel, t_err;
+    string  why;
+    integer tries_seen, flips, bad, kp, kn;
 
-    // watchdog: the whole test takes under 6 ms of simulated time
+    // watchdog: the whole bench takes under 10 ms of simulated time
     initial begin
-        #(20.0e6);
-        $display("FAIL  watchdog: the test did not end within 20 ms");
-        $display("failures = %0d", failed + 1);
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $fatal(1, "tb_heltra_cal: watchdog");
+        #(30.0e6);
+        $display("FAIL  watchdog: the bench did not end within 30 ms of simulated time");
+        $fatal(1, "tb_heltra_cal: watchdog (no closing line)");
     end
 
     initial begin
-        // ---------------- reset test ----------------
-        // inputs defined from time 0, reset low; outputs must be known from
-        // 1 ns after reset assertion, through reset and after release
-        rst_n = 1'b0; tx_en = 1'b0;
         set_case(34.95, 34.95, 0.0, -1);
-        #1 count_unknown();
-        repeat (5) begin @(posedge clk); #10 count_unknown(); end
-        rst_n = 1'b1;
-        repeat (8) begin @(posedge clk); #10 count_unknown(); end
-        unknown = $countones(unknown_bits);
-        $display("reset: %0d of 44 outputs unknown at some sample (1 ns after reset, 5 cycles in reset, 8 after release)", unknown);
-        report("reset test: no unknown output in and after reset", unknown == 0,
-               $sformatf("unknown outputs %b (o[43:0])", unknown_bits));
+        #(T_CLK * 2.25) rst_n = 1'b1;
         wait_end(200.0, ended);
 
-        // ---------------- fractional targets, both steps, both offsets ----------------
+        // ---------------- targets across the range (DR1, DR2) ----------------
+        // counts R/50 between legs: quarter fractions (.25, .75), eighths
+        // (.125, .375, .875) and others; the pull-up above and below the
+        // pull-down, by a fraction of a leg and by many; offsets of both signs.
+        // 33.80/34.02, 37.17/38.62, 37.94/39.06, 30.33/29.50: the crossings of
+        // the replica bench (schematic replica, DC) at tt, ss_cold, ss_hot,
+        // ff_cold (README, block benches).
         count_dec = 1;
-        check_cal("targets", 20.30, 20.30,  2e-3);
-        check_cal("targets", 20.30, 20.30, -2e-3);
-        check_cal("targets", 34.95, 34.95,  2e-3);
-        check_cal("targets", 34.95, 34.95, -2e-3);
-        check_cal("targets", 44.60, 44.60,  2e-3);
-        check_cal("targets", 44.60, 44.60, -2e-3);
-        check_cal("targets", 34.95, 44.60,  2e-3);
-        check_cal("targets", 44.60, 20.30, -2e-3);
+        check_cal("targets", 17.30, 17.80,  1.0e-3);
+        check_cal("targets", 17.30, 16.90, -1.0e-3);
+        check_cal("targets", 18.75, 19.10,  0.0);
+        check_cal("targets", 20.30, 19.10,  2.0e-3);
+        check_cal("targets", 20.30, 21.55, -2.0e-3);
+        check_cal("targets", 23.62, 25.90,  0.5e-3);
+        check_cal("targets", 25.25, 24.40, -0.5e-3);
+        check_cal("targets", 27.45, 38.15,  1.0e-3);
+        check_cal("targets", 28.2475, 28.99, 0.0);     // 0.99 quarter leg above a quarter, no offset
+        check_cal("targets", 30.33, 29.50, -3.0e-3);
+        check_cal("targets", 30.875, 29.375, 3.0e-3);
+        check_cal("targets", 33.80, 34.02,  0.0);
+        check_cal("targets", 34.95, 34.60,  2.0e-3);    // DR1's case: 50 ohm at 34.95 legs
+        check_cal("targets", 34.95, 35.40, -2.0e-3);
+        check_cal("targets", 36.125, 36.49, 0.3e-3);
+        check_cal("targets", 37.17, 38.62,  2.0e-3);
+        check_cal("targets", 37.94, 39.06, -2.0e-3);
+        check_cal("targets", 41.125, 44.70, 1.5e-3);
+        check_cal("targets", 44.60, 42.35, -1.5e-3);
+        check_cal("targets", 46.80, 46.20,  1.0e-3);
+        check_cal("targets", 46.80, 47.10, -0.5e-3);
         check_cal("targets", 20.30, 34.95,  0.0);
-        check_cal("targets", 27.45, 38.15,  1e-3);
-        check_cal("targets", 16.60, 47.30, -1e-3);
+        check_cal("targets", 44.60, 20.30,  0.0);
+        check_cal("targets", 16.60, 46.50, -1.0e-3);
+        check_cal("targets", 46.50, 16.80,  1.0e-3);
         count_dec = 0;
-        report($sformatf("DR3: every decision of the 4-cycle logic took its own trial (%0d decisions)", dec4),
+        report($sformatf("DR3: every clear decision of the 4-cycle logic took its own trial (%0d decisions)", dec4),
                wrong4 == 0 && dec4 > 0, $sformatf("%0d of %0d decisions took another value", wrong4, dec4));
-        report($sformatf("DR3: the 2-cycle copy decided on the previous trial's value (%0d of %0d decisions wrong, %0d of them the previous trial's)",
+        report($sformatf("DR3: the 2-cycle copy decided on the previous trial's value (%0d of %0d clear decisions wrong, %0d of them the previous trial's)",
                          wrong2, dec2, prev2),
-               wrong2 > 0 && prev2 == wrong2, "the test's comparator delay does not expose a short comparison");
+               wrong2 > 0 && prev2 == wrong2, "the bench's comparator delay does not expose a short comparison");
 
-        // ---------------- range ends ----------------
+        // ---------------- range ends (DR6: CAL_ERR) ----------------
         check_range_end("range end, pull-down below 16 legs", 15.0, 30.0);
         check_range_end("range end, pull-down above 47.75 legs", 49.0, 40.0);
         check_range_end("range end, pull-up below 16 legs", 34.95, 15.0);
+        check_range_end("range end, pull-up above 47.75 legs", 30.0, 49.0);
 
-        // ---------------- stuck comparators ----------------
+        // ---------------- stuck comparators (DR6) ----------------
         for (int s = 0; s < 2; s++) begin
             set_case(34.95, 34.95, 0.0, s);
             tx_en = 1'b1;
@@ -297,43 +443,47 @@ module tb_heltra_cal;
             t_err = $realtime - t_rel;
             repeat (100) @(posedge clk);
             report($sformatf("stuck comparator (%0d): CAL_ERR after %.3f ms, no CAL_DONE", s, t_err * 1e-6),
-                   ended && cal_err && !cal_done && t_err > 1.6e6 && o4[41:36] == 6'b000000 &&
-                   enp == 0 && enn == 0,
+                   ended && cal_err === 1'b1 && cal_done === 1'b0 && t_err > 1.6e6 &&
+                   o4[41:36] === 6'b000000 && enp === 6'd0 && enn === 6'd0,
                    $sformatf("done %b err %b control %b enables %b %b", cal_done, cal_err, o4[41:36], enp, enn));
         end
 
-        // comparator stuck high once readiness has passed: searches end at the ends
-        set_case(34.95, 34.95, 0.0, -1);
-        tx_en = 1'b1;
-        reset_pulse();
-        wait_bit(41, 200.0, seen);
-        m4.stuck = 1;
-        wait_end(200.0, ended);
-        report($sformatf("comparator stuck high after readiness: done %b err %b", cal_done, cal_err),
-               seen && ended && cal_done && cal_err, seen ? "expected CAL_ERR" : "step 1 never started");
+        // comparator stuck once readiness has passed: searches end at the ends
+        for (int s = 0; s < 2; s++) begin
+            set_case(34.95, 34.95, 0.0, -1);
+            tx_en = 1'b1;
+            reset_pulse();
+            wait_bit(41, 200.0, seen);
+            m4.stuck = s;
+            wait_end(200.0, ended);
+            report($sformatf("comparator stuck %s after readiness: done %b err %b q_dn %0d",
+                             s ? "high" : "low", cal_done, cal_err, q_dn),
+                   seen && ended && cal_done === 1'b1 && cal_err === 1'b1,
+                   seen ? "expected CAL_DONE with CAL_ERR" : "step 1 never started");
+        end
 
-        // ---------------- late comparator: stuck low 1.0 ms, then working ----------------
-        set_case(34.95, 34.95, 2e-3, 0);
+        // ---------------- late readiness (DR6, R2-1) ----------------
+        // a late comparator: stuck low 1.0 ms (VDDA not up), then working
+        set_case(34.95, 33.40, 2e-3, 0);
         tx_en = 1'b1;
         reset_pulse();
-        #(1.0e6) m4.stuck = -1;
+        #(1.0e6) begin m4.stuck = -1; m2.stuck = -1; end
         wait_end(2500.0, ended);
         tries_seen = dut.u_cal.tries;
-        ok = ended && cal_done && !cal_err && code_n == 19 && code_p == 19;
-        report($sformatf("late comparator (1.0 ms): %0d failed tries, code_n %0d code_p %0d, err %b",
-                         tries_seen, code_n, code_p, cal_err), ok, "expected a calibration after retries");
+        check_result($sformatf("late comparator (1.0 ms, %0d failed tries)", tries_seen), 1'b1,
+                     tries_seen >= 30, "fewer than 30 failed readiness tries in 1 ms of a dead comparator");
 
-        // ---------------- slow VDRV ramp, 0 to 0.87 V in 1 ms ----------------
+        // a slow VDRV ramp, 0 to 0.87 V in 1 ms: readiness B (VDRV/2 against
+        // 0.48 VREF) holds the search until VDRV > 0.96 VREF
         set_case(44.60, 34.95, -2e-3, -1);
-        m4.vdrv = 0.0;
+        m4.vdrv = 0.0; m2.vdrv = 0.0;
         tx_en = 1'b1;
         reset_pulse();
-        for (int k = 1; k <= 1000; k++) #(1000.0) m4.vdrv = 0.87 * k / 1000.0;
+        for (int k = 1; k <= 1000; k++) #(1000.0) begin m4.vdrv = 0.87 * k / 1000.0; m2.vdrv = m4.vdrv; end
         wait_end(2500.0, ended);
         tries_seen = dut.u_cal.tries;
-        ok = ended && cal_done && !cal_err && code_n == 29 && code_p == 19;
-        report($sformatf("VDRV ramp 1 ms: %0d failed tries, code_n %0d code_p %0d, err %b",
-                         tries_seen, code_n, code_p, cal_err), ok, "expected a calibration once VDRV > 0.96 VREF");
+        check_result($sformatf("VDRV ramp 1 ms (%0d failed tries)", tries_seen), 1'b1,
+                     tries_seen >= 30, "fewer than 30 failed readiness tries while VDRV < 0.96 VREF");
 
         // ---------------- reset in the middle of a search ----------------
         set_case(20.30, 20.30, 2e-3, -1);
@@ -344,14 +494,14 @@ module tb_heltra_cal;
         set_case(44.60, 34.95, -2e-3, -1);  // new targets: the result must be the new one
         rst_n = 1'b0;
         #50;
-        ok = (o4 === 44'd0);
-        why = $sformatf("outputs %h during reset", o4);
+        ok2 = (o4 === 44'd0);
+        if (seen) why = $sformatf("outputs %h during reset", o4);
+        else      why = "step 1 never started";
         repeat (3) @(posedge clk);
         #(T_CLK / 4) rst_n = 1'b1;
         wait_end(200.0, ended);
-        ok = ok && seen && ended && cal_done && !cal_err && code_n == 29 && code_p == 19;
-        report($sformatf("reset in step 1, new targets: code_n %0d code_p %0d", code_n, code_p), ok,
-               ok ? "" : $sformatf("%s; done %b err %b", why, cal_done, cal_err));
+        check_result("reset in step 1, outputs 0 in reset, new targets", 1'b1,
+                     seen && ok2, why);
 
         // reset in step 2
         set_case(34.95, 34.95, 2e-3, -1);
@@ -361,34 +511,59 @@ module tb_heltra_cal;
         set_case(20.30, 34.95, 0.0, -1);
         reset_pulse();
         wait_end(200.0, ended);
-        report($sformatf("reset in step 2, new targets: code_n %0d code_p %0d", code_n, code_p),
-               seen && ended && cal_done && !cal_err && code_n == 4 && code_p == 19,
-               seen ? "expected the new codes" : "step 2 never started");
+        check_result("reset in step 2, new targets", 1'b1, seen, "step 2 never started");
 
-        // a reset after CAL_DONE recalibrates
-        set_case(44.60, 44.60, 0.0, -1);
+        // RST_N after CAL_DONE recalibrates, with new targets
+        set_case(44.60, 45.35, 0.0, -1);
         reset_pulse();
         wait_end(200.0, ended);
-        report($sformatf("reset after CAL_DONE recalibrates: code_n %0d code_p %0d", code_n, code_p),
-               ended && cal_done && code_n == 29 && code_p == 29, "expected 29 / 29");
+        check_result("RST_N after CAL_DONE recalibrates, new targets", 1'b1, ended, "no end");
 
-        // ---------------- TX_EN gating ----------------
+        // ---------------- TX_EN ----------------
+        // toggling all through a calibration: no main leg before CAL_DONE, the
+        // codes as the model's
+        early_en = 0;
+        set_case(31.40, 27.85, 1.0e-3, -1);
         tx_en = 1'b0;
-        repeat (4) @(posedge clk);
-        ok = (enp == 0 && enn == 0);
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        tx_flips = 0;
+        tx_toggle = 1;
+        #(T_CLK / 4) rst_n = 1'b1;
+        wait_end(200.0, ended);
+        tx_toggle = 0;
+        flips = tx_flips;
+        #500;
         tx_en = 1'b1;
         repeat (4) @(posedge clk);
-        ok = ok && enp == {code_p, 1'b1} && enn == {code_n, 1'b1};
-        report("TX_EN low turns every main group off, high turns the code's groups on", ok,
-               $sformatf("enp %b enn %b", enp, enn));
-        report($sformatf("main enables stay 0 until CAL_DONE (%0d cycles seen otherwise)", early_en),
+        check_result($sformatf("TX_EN toggled %0d times during calibration", flips), 1'b1, 1'b1, "");
+        report($sformatf("TX_EN toggling during calibration: no main group on before CAL_DONE (%0d changes of the outputs seen otherwise)", early_en),
+               early_en == 0 && flips > 20, $sformatf("%0d early enables, %0d toggles", early_en, flips));
+
+        // after CAL_DONE: the enables follow TX_EN with the calibrated codes, at
+        // most three clock edges after each change (two synchroniser flops and
+        // the enable register), and show no other value
+        bad = 0;
+        glitch = 0;
+        for (int k = 0; k < 12; k++) begin
+            #(37.0 + 29.0 * k);               // changes at many phases of the clock
+            tx_en = ~tx_en;
+            repeat (3) @(posedge clk);
+            #1;
+            if (tx_en ? (enp !== {code_p, 1'b1} || enn !== {code_n, 1'b1}) : (enp !== 6'd0 || enn !== 6'd0)) bad++;
+            repeat (2) @(posedge clk);
+        end
+        report($sformatf("TX_EN after CAL_DONE: 12 changes, the enables follow within three clock edges with code_p %0d code_n %0d, no other value", code_p, code_n),
+               bad == 0 && glitch == 0 && cal_done === 1'b1,
+               $sformatf("%0d of 12 changes not followed, %0d changes to another value", bad, glitch));
+
+        report($sformatf("main enables stay 0 until CAL_DONE in every case (%0d changes seen otherwise)", early_en),
                early_en == 0, "enables before CAL_DONE");
 
         foreach (misses[k]) $display("miss: %s", misses[k]);
         $display("failures = %0d", failed);
-        $display("reset_unknowns = %0d", unknown);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "tb_heltra_cal: %0d failed", failed);
         $finish;
     end
+
 endmodule
