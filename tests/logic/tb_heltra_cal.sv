@@ -373,7 +373,7 @@ module tb_heltra_cal;
     bit     ended, ok2, seen;
     real    t_rel, t_err;
     string  why;
-    integer tries_seen, flips, bad, kp, kn;
+    integer tries_seen, flips, bad, early0;
 
     // watchdog: the whole bench takes under 10 ms of simulated time
     initial begin
@@ -522,7 +522,7 @@ module tb_heltra_cal;
         // ---------------- TX_EN ----------------
         // toggling all through a calibration: no main leg before CAL_DONE, the
         // codes as the model's
-        early_en = 0;
+        early0 = early_en;
         set_case(31.40, 27.85, 1.0e-3, -1);
         tx_en = 1'b0;
         rst_n = 1'b0;
@@ -537,8 +537,8 @@ module tb_heltra_cal;
         tx_en = 1'b1;
         repeat (4) @(posedge clk);
         check_result($sformatf("TX_EN toggled %0d times during calibration", flips), 1'b1, 1'b1, "");
-        report($sformatf("TX_EN toggling during calibration: no main group on before CAL_DONE (%0d changes of the outputs seen otherwise)", early_en),
-               early_en == 0 && flips > 20, $sformatf("%0d early enables, %0d toggles", early_en, flips));
+        report($sformatf("TX_EN toggling during calibration: no main group on before CAL_DONE (%0d changes of the outputs seen otherwise)", early_en - early0),
+               early_en == early0 && flips > 20, $sformatf("%0d early enables, %0d toggles", early_en - early0, flips));
 
         // after CAL_DONE: the enables follow TX_EN with the calibrated codes, at
         // most three clock edges after each change (two synchroniser flops and
