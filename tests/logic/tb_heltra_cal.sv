@@ -66,22 +66,24 @@ module replica_cmp_model #(
         return 16.0 + c / 4.0;
     endfunction
 
-    // comparator inputs before the swap, for the present select and codes
+    // comparator inputs (P, N) before the swap, for a select, enables and codes
     real p_in, n_in;
-    task automatic inputs();
+    task automatic pn(input logic [1:0] s, input logic e_a, input logic e_b,
+                      input logic [6:0] c_d, input logic [6:0] c_u,
+                      output real p, output real n);
         real ra, ru, rb, i_t, y, z;
-        case (sel)
+        case (s)
             // readiness A: P = VDRV/2, N = VDRV/4 (reference divider taps)
-            2'b00: begin p_in = vdrv / 2.0; n_in = vdrv / 4.0; end
+            2'b00: begin p = vdrv / 2.0; n = vdrv / 4.0; end
             // readiness B: P = VDRV/2, N = 0.48 VREF (readiness divider)
-            2'b01: begin p_in = vdrv / 2.0; n_in = 0.48 * vref; end
+            2'b01: begin p = vdrv / 2.0; n = 0.48 * vref; end
             // step 1: PD_A on R_REF from VDRV, R_A = R_dn / n_d,
             // INP = V(RREF) = VDRV R_A / (R_A + R_REF), INN = VDRV/4;
             // one more leg lowers INP. PD_A off: RREF sits at VDRV.
             2'b10: begin
-                ra   = r_dn / legs(cd);
-                p_in = ena ? vdrv * ra / (ra + R_REF) : vdrv;
-                n_in = vdrv / 4.0;
+                ra   = r_dn / legs(c_d);
+                p = e_a ? vdrv * ra / (ra + R_REF) : vdrv;
+                n = vdrv / 4.0;
             end
             // step 2: PU_B (R_U = R_up / n_u), R_T, PD_B (R_B = R_dn / n_b, n_b
             // from cd, which holds the step-1 result) in series from VDRV to
@@ -89,13 +91,13 @@ module replica_cmp_model #(
             // INP = VDRV/2, INN = M = (Y + Z)/2; one more pull-up leg raises M.
             // Copies off: Y and Z float, M is taken as 0 V.
             default: begin
-                ru   = r_up / legs(cu);
-                rb   = r_dn / legs(cd);
+                ru   = r_up / legs(c_u);
+                rb   = r_dn / legs(c_d);
                 i_t  = vdrv / (ru + R_T + rb);
                 y    = vdrv - i_t * ru;
                 z    = i_t * rb;
-                p_in = vdrv / 2.0;
-                n_in = enb ? (y + z) / 2.0 : 0.0;
+                p = vdrv / 2.0;
+                n = e_b ? (y + z) / 2.0 : 0.0;
             end
         endcase
     endtask
@@ -110,7 +112,7 @@ module replica_cmp_model #(
     logic ideal_clean = 1'b0;   // the same without noise
     real  vin_clean   = 0.0;
     always #2 begin
-        inputs();
+        pn(sel, ena, enb, cd, cu, p_in, n_in);
         vin_clean = (swap ? n_in - p_in : p_in - n_in) + vos;
         ideal_clean = (cmpen === 1'b1) && (vin_clean > 0.0);
         if (stuck >= 0)          ideal = stuck[0];
@@ -138,6 +140,10 @@ module tb_heltra_cal;
     heltra_logic #(.CMP_CYCLES(2)) dut2 (.i({clk, rst_n, tx_en, cmp2}), .o_hi(o2[43:32]), .o_lo(o2[31:0]));
     replica_cmp_model #(.SEED(11)) m4 (.o(o4), .cmp(cmp4));
     replica_cmp_model #(.SEED(23)) m2 (.o(o2), .cmp(cmp2));
+    // a third copy, on no logic: the bench's own known-answer checks of the
+    // model's equations
+    wire cmp_k;
+    replica_cmp_model #(.SEED(5))  mk (.o(44'd0), .cmp(cmp_k));
 
     wire       cal_done = o4[43];
     wire       cal_err  = o4[42];
@@ -345,6 +351,57 @@ module tb_heltra_cal;
         report(name, ok, why);
     endtask
 
+    // Known answers of the bench's model and best-code search, at 0.87 V and
+    // R_dn = R_up = 1700 ohm (34 legs for 50 ohm); the figures were computed
+    // from the same equations in Python when this bench was written: step 1
+    // balances at cd 72 (34 legs, R_A = 50 ohm) and one more leg (cd 76) moves
+    // P - N by -4.694 mV; step 2 balances at cu = cd = 72 and one more pull-up
+    // leg raises M by +3.129 mV (architecture, budget "one leg at the
+    // comparator": ~5 mV and ~3 mV; opposite slopes of M and V(RREF), DR2);
+    // readiness B: +17.4 mV at VDRV 0.87 V, -17.6 mV at 0.80 V; best codes:
+    // 27.48 legs -> 11, 27.495 -> 12 (nearest impedance, past the harmonic mean
+    // 27.491 of 27 and 28, where the nearest count is still 27), 34 -> 18, 15 ->
+    // 0, 49 -> 31.
+    task automatic model_checks();
+        real p0, n0, p1, n1, d, sl;
+        bit  ok;
+        mk.r_dn = 1700.0; mk.r_up = 1700.0; mk.vdrv = 0.87; mk.vref = 0.87;
+        mk.pn(2'b10, 1'b1, 1'b0, 7'd72, 7'd0, p0, n0);
+        mk.pn(2'b10, 1'b1, 1'b0, 7'd76, 7'd0, p1, n1);
+        d = (p1 - n1) - (p0 - n0);
+        sl = slope1_q(1700.0, 0.87) * 4.0;
+        report($sformatf("model, step 1: P - N %.3f mV at 34 legs, %.3f mV a leg (known 0, -4.694); slope at the crossing %.3f mV a leg, 0-5 %% above the step",
+                         (p0 - n0) * 1e3, d * 1e3, sl * 1e3),
+               (p0 - n0) < 1e-9 && (p0 - n0) > -1e-9 && d < -4.690e-3 && d > -4.699e-3 && sl > -d && sl < -1.05 * d,
+               "the step-1 equations do not give the known answers");
+        mk.pn(2'b11, 1'b0, 1'b1, 7'd72, 7'd72, p0, n0);
+        mk.pn(2'b11, 1'b0, 1'b1, 7'd72, 7'd76, p1, n1);
+        d = n1 - n0;
+        sl = slope2_q(1700.0, 1700.0, 72, 0.87) * 4.0;
+        report($sformatf("model, step 2: P - N %.3f mV at 34/34 legs, M %+.3f mV a pull-up leg (known 0, +3.129); slope at the crossing %.3f mV a leg, 0-5 %% above the step",
+                         (p0 - n0) * 1e3, d * 1e3, sl * 1e3),
+               (p0 - n0) < 1e-9 && (p0 - n0) > -1e-9 && d > 3.125e-3 && d < 3.134e-3 && (p1 - n1) < (p0 - n0) &&
+               sl > d && sl < 1.05 * d,
+               "the step-2 equations do not give the known answers");
+        mk.pn(2'b01, 1'b0, 1'b0, 7'd0, 7'd0, p0, n0);
+        mk.vdrv = 0.80;
+        mk.pn(2'b01, 1'b0, 1'b0, 7'd0, 7'd0, p1, n1);
+        mk.vdrv = 0.87;
+        report($sformatf("model, readiness B: P - N %+.2f mV at VDRV 0.87 V, %+.2f mV at 0.80 V (known +17.40, -17.60)",
+                         (p0 - n0) * 1e3, (p1 - n1) * 1e3),
+               (p0 - n0) > 17.39e-3 && (p0 - n0) < 17.41e-3 && (p1 - n1) < -17.59e-3 && (p1 - n1) > -17.61e-3,
+               "readiness B does not give the known answers");
+        ok = best_code(50.0 * 27.48) == 11 && best_code(50.0 * 27.495) == 12 && best_code(1700.0) == 18 &&
+             best_code(750.0) == 0 && best_code(2450.0) == 31;
+        report($sformatf("best code: %0d %0d %0d %0d %0d for 27.48, 27.495, 34, 15, 49 legs (known 11 12 18 0 31)",
+                         best_code(50.0 * 27.48), best_code(50.0 * 27.495), best_code(1700.0), best_code(750.0), best_code(2450.0)),
+               ok, "the best-code search does not give the known answers");
+        report($sformatf("crossings: step 1 %.2f, step 2 %.2f quarter legs for 34 legs and a pull-up 1.1 x the pull-down (known 72.00, 85.60)",
+                         x_step1(1700.0), x_step2(1700.0, 1870.0, 72)),
+               x_step1(1700.0) > 71.999 && x_step1(1700.0) < 72.001 && x_step2(1700.0, 1870.0, 72) > 85.599 && x_step2(1700.0, 1870.0, 72) < 85.601,
+               "the crossing formulas do not give the known answers");
+    endtask
+
     // a normal calibration from a reset pulse
     task automatic check_cal(input string name, input real t_dn, input real t_up, input real vos);
         bit ended;
@@ -383,6 +440,7 @@ module tb_heltra_cal;
     end
 
     initial begin
+        model_checks();
         set_case(34.95, 34.95, 0.0, -1);
         #(T_CLK * 2.25) rst_n = 1'b1;
         wait_end(200.0, ended);
