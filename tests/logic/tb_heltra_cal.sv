@@ -1,23 +1,27 @@
 // tb_heltra_cal: self-checking Icarus bench of heltra_logic (heltra_cal and
 // heltra_ctrl) against a behavioural replica and comparator whose responses
-// come from the equations of the Heltra model ("Heltra architecture", sections
-// "Blocks" (replica) and "Calibration sequence"; the same equations as the
-// project's Python model).
+// come from the model's equations ("Heltra architecture", sections "Blocks"
+// (replica) and "Calibration sequence"), written here in real arithmetic. The
+// Python model (model/heltra.py) is written from the same equations; this
+// bench does not call it or compare with it.
 //
 // The replica and comparator live only here (module replica_cmp_model). A
 // case sets the unit leg resistances R_dn (pull-down, at the driven low level)
 // and R_up (pull-up, at the driven high level), the comparator's offset and
-// the rail; the model answers every code that the logic applies.
+// the rail; the model answers every code that the logic applies. The
+// comparator has an analog delay and a Gaussian noise whose size is an
+// estimate from .noise (below).
 //
-// Cases: targets across the whole range at fractional positions (quarter and
-// other fractions, pull-up above and below the pull-down, offsets of either
-// sign), each checked against the model's best code of each array; range ends;
-// comparators stuck low and high, and stuck after readiness; a late comparator
-// and a slow VDRV ramp (late readiness); a reset in step 1 and in step 2; RST_N
-// after CAL_DONE with new targets; TX_EN toggling during and after calibration;
-// the comparison length (DR3): a copy built with 2 cycles per comparison must
-// be seen deciding on the previous trial's value. The reset test is its own
-// bench (tb_reset.sv).
+// Cases: known answers of the model's equations and of the best-code search;
+// targets across the whole range at fractional positions (quarter and other
+// fractions, pull-up above and below the pull-down, offsets of either sign),
+// each checked against the model's best code of each array and the quantisation
+// bound of each step; range ends; comparators stuck low and high, and stuck
+// after readiness; a late comparator and a slow VDRV ramp (late readiness); a
+// reset in step 1 and in step 2; RST_N after CAL_DONE with new targets; TX_EN
+// toggling during and after calibration; the comparison length (DR3): a copy
+// built with 2 cycles per comparison must be seen deciding on the previous
+// trial's value. The reset test is its own bench (tb_reset.sv).
 //
 // Prints each case as "ok" or "FAIL" with the reason, the failed cases again
 // as "miss:" lines, "failures = N", and closes with "N passed, N failed". A
