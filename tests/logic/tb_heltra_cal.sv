@@ -30,7 +30,11 @@
 `timescale 1ns / 1ps
 
 module replica_cmp_model #(
-    parameter integer SEED = 1
+    parameter integer SEED  = 1,       // noise seed (fixed)
+    // Comparator input-referred noise, V rms: an ESTIMATE from .noise (the
+    // comp bench's noise_uv, 49-91 uV at the four corners; ngspice devices are
+    // silent in transient), rounded up to 0.1 mV
+    parameter real    SIGMA = 0.1e-3
 ) (
     input  logic [43:0] o,        // heltra_logic outputs {o_hi, o_lo}
     output logic        cmp
@@ -48,11 +52,9 @@ module replica_cmp_model #(
     real    vref     = 0.87;          // regulator reference, V
     real    delay_ns = 150.0;         // comparator analog delay (the comp bench
                                       // decides in 49-55 ns at the four corners)
-    // Comparator input-referred noise, V rms: an ESTIMATE from .noise (the comp
-    // bench's noise_uv, 49-91 uV at the four corners; ngspice devices are silent
-    // in transient), rounded up to 0.1 mV. Gaussian, redrawn every 10 ns from a
-    // fixed seed.
-    real    sigma    = 0.1e-3;
+    // comparator noise, V rms (SIGMA, an estimate): Gaussian, redrawn every
+    // 10 ns from the fixed seed
+    real    sigma    = SIGMA;
     integer stuck    = -1;            // -1 working, 0 stuck low, 1 stuck high
     integer seed     = SEED;
 
