@@ -26,8 +26,13 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - 7-bit SAR over quarter legs, straight and swapped runs averaged plus half an
        LSB (rtl/heltra_cal.sv); replica copies with half- and quarter-weight legs
        (analog/replica.sp); PD_B keeps the quarter-leg value
-     - logic bench (tests/logic/tb_heltra_cal.sv): fractional targets 20.3, 34.95,
-       44.6 legs in both steps, 0 failures; cal_code at every corner: the cal bench
+     - logic bench (tests/logic/tb_heltra_cal.sv, replica and comparator from the
+       model's equations) in the CI run @CIRUN@: 25 fractional target pairs from
+       16.6 to 47.1 legs, the pull-up above and below the pull-down, comparator
+       offsets -3 to +3 mV and 0.1 mV rms noise (an estimate from .noise): every
+       code within one of the model's best code, 0 failures; the planted logic
+       fault pdb_straight_run (PD_B loaded from the straight run) gives 11
+       failures; cal_code at every corner: the cal bench
    * - DR2 the two steps have opposite slopes
      - step 2 decides backwards and runs to a rail (36 or 106 ohm)
      - high
@@ -39,8 +44,9 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - each decision is the previous trial's; code 18 lands on 24 or 15
      - high
      - 4 CAL_CLK cycles per comparison behind a two-flop synchroniser
-     - logic bench with a 150 ns comparator delay: all 352 decisions used their own
-       trial; a 2-cycle copy of the logic got 44 of 44 wrong
+     - logic bench with a 150 ns comparator delay, in the CI run @CIRUN@: all 680
+       clear decisions of the 4-cycle logic used their own trial; a 2-cycle copy
+       of the logic got 100 of 100 wrong, each the previous trial's
    * - DR4 pass-gate overstress while VDRV is low
      - VDDA first: VGS and VGD of the pass device ~3.4 V
      - high
@@ -77,9 +83,12 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - readiness check first (two decisions, straight and swapped), retried every
        256 CAL_CLK cycles; CAL_ERR after 64 tries or when any search ends at a
        range end
-     - logic bench: stuck comparator (CAL_ERR after 1.716 ms, no CAL_DONE), late
-       comparator (lands after 37 tries); startup_late bench (RST_N released with
-       VDDA low)
+     - logic bench in the CI run @CIRUN@: comparator stuck low or high (CAL_ERR
+       after 1.716 ms, no CAL_DONE), stuck low or high after readiness (CAL_DONE
+       with CAL_ERR), four range ends (CAL_ERR), late comparator (lands within one
+       code after 37 failed tries); the reset test (0 unknown outputs after
+       reset with every input unknown or toggling); startup_late bench (RST_N
+       released with VDDA low)
    * - DR7 reference taps and comparator residual exceed the budget
      - 8 seeds at tt: the pull-up's error reaches ~1 leg
      - medium
