@@ -3,7 +3,8 @@ Heltra design review table
 
 One row per finding of the design review of the plan ("Design review of the Heltra
 plan", DR1-DR9), per case of the second review of the plan (R2-1, R2-2) and per
-finding of the review of the comparator change (lv stages on VDRV; R3-1, R3-2): the
+finding of the review of the comparator change (lv stages on VDRV; R3-1, R3-2), and
+per finding of the logic's self-checking bench around the model (R4-1, R4-2): the
 failing case, its severity, the fix as built, and the test or run that covers it.
 "Not built yet" names the part that will cover it. A row says "covered" only where
 the named run was made; the runs are those listed in the README's results table.
@@ -151,3 +152,25 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - run it
      - CI run (README, commit 77cc5d7): startup_late at every corner, calibration
        lands with no CAL_ERR, ratings met
+   * - R4-1 the averaged result is a floor, not the nearest quarter leg
+     - no offset: the straight and swapped runs agree (a = b), and (a + b + 1) >> 1
+       is a; at 28.2475 legs (crossing 48.99 quarter legs) PD_B holds 48. The plan's
+       budget ("PD_B set to the nearest quarter: + 0.125 leg") is 0.25 leg, and the
+       pull-up's worst-case sum rises from 0.875 to 1.0 leg
+     - low
+     - none in the logic: with a = b the SAR says only that the crossing lies in
+       [a, a + 1) quarter legs, so no quarter-leg PD_B does better than one quarter
+       leg; the main codes round the full sum already ((a + b + 1) >> 1, then the
+       nearest leg, equals the nearest leg of (a + b + 1) / 8)
+     - logic bench, CI run @CIRUN@: the quarter-leg results of all 25 target pairs
+       lie within (x - 1, x + 0.5] quarter legs of the model's crossing x, and every
+       code within one of the best; cal_code at every corner (cal bench)
+   * - R4-2 readiness does not see a comparator that is slow only on small inputs
+     - a behavioural comparator slow (260 ns) on inputs under 5 mV passes
+       readiness, and codes land up to two codes off with no CAL_ERR (33.80/34.02
+       legs: code_p 16 against a best of 18); one slow on every input (230 ns)
+       fails readiness and ends with CAL_ERR
+     - high (the logic's side of R3-1)
+     - none yet: as R3-1 (open, signoff/pending review_r3_1)
+     - a scratch copy of the logic bench only (not kept: it models the analog
+       fault of R3-1, not a case of the logic)
