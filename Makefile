@@ -5,6 +5,9 @@
 #               unit tests, the leg array's GDS, the whole sign-off (the leg
 #               array's block configuration, then the IP's), the pending list
 #   make gds    the leg array's layout, build/gds/leg_array.gds (not committed)
+#   make flow   the logic through the stock OpenROAD flow (flow/run_flow.sh,
+#               ~4 min on 2 cores): slack at the slow and fast corners and the
+#               routing and DRC violations; the sign-off runs it as its flow bench
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -12,7 +15,7 @@ CONFIG := signoff/heltra.toml
 # a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test crossings clean
+.PHONY: all main tables stimuli ratings logic logic-test gds layout-png flow unit signoff test crossings clean
 
 all: main
 
@@ -41,6 +44,10 @@ layout-png: gds
 # the logic's self-checking Icarus test
 logic-test:
 	tests/logic/run_logic.sh
+
+# the logic's OpenROAD flow (build/flow/, not committed); NUM_CORES=2 by default
+flow:
+	flow/run_flow.sh
 
 # gm/ID and delay tables from the kit (build/tables/, not committed)
 tables:

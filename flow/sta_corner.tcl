@@ -85,7 +85,8 @@ foreach line [split $annot "\n"] {
   if {$in_unannotated && $pin_name ne ""} {
     set pin [get_pins $pin_name]
     set net [get_nets -quiet -of_objects $pin]
-    if {$net eq ""} { continue }
+    # an output pin with no net (a dummy load's) comes back as NULL
+    if {$net eq "" || $net eq "NULL"} { continue }
     set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
     if {[llength $loads] > 0} { incr n_loaded }
   }
