@@ -19,9 +19,10 @@ create_clock -name cal_clk -period $clk_period $clk_port
 # 0.05 ns for hold
 set_clock_uncertainty -setup 0.2 [get_clocks cal_clk]
 set_clock_uncertainty -hold 0.05 [get_clocks cal_clk]
-# The clock reaches the pin through a kit inverter of 1/2 um (the whole-circuit
-# benches drive CAL_CLK so), whose edge into the tree's first buffer and
-# ~100 um of wire is about 0.2 ns at typical; 0.3 ns covers the slow corner.
+# The clock reaches the pin through a kit-device inverter of 1/2 um, as the
+# whole-circuit benches drive CAL_CLK. The kit's sg13g2_inv_1 into the 28 fF
+# that the routed design's clock pin shows rises in 0.12 ns at typical and
+# 0.18 ns at slow (Liberty tables); 0.3 ns leaves room for the wire.
 set_input_transition 0.3 $clk_port
 
 # 5 % on-chip variation on cells and nets, early and late
@@ -40,14 +41,20 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # synchroniser, and no hold or removal check: an asynchronous input can change
 # at any time, and its first flop's metastability is resolved by the second.
 set in_pct 0.5
+# the chip's inputs come through kit inverters like the clock's: 0.3 ns
 set in_slew 0.3
 
-# cmp (i[0]): from the comparator's output gate (a VDD NOR, 4/2 um, with 5 fF
-# of its own), asynchronous; it enters a two-flop synchroniser (cmp_s1,
-# cmp_s2 in heltra_cal) and is used two cycles after the trial.
+# cmp (i[0]): from the comparator's output stage (an sg13_hv NOR on VDD,
+# PMOS 4 um / 0.4 um, NMOS 2 um / 0.45 um), asynchronous: it changes when the
+# comparator decides, and enters a two-flop synchroniser (cmp_s1, cmp_s2 in
+# heltra_cal) whose second flop is used two cycles after the trial. Its
+# falling edge is slow: the pull-down's gate sees only VDRV (0.87 V), ~0.17 V
+# over the hv threshold, which by square law gives ~15 uA into ~20 fF (5 fF
+# at the stage, drains, the pin, ~100 um of wire): ~2 ns, an estimate, not a
+# simulation; the Liberty tables reach 2.5 ns.
 set_input_delay -clock cal_clk -max [expr {$in_pct * $clk_period}] [get_ports {i[0]}]
 set_input_delay -clock cal_clk -min 0.0 [get_ports {i[0]}]
-set_input_transition $in_slew [get_ports {i[0]}]
+set_input_transition 2.0 [get_ports {i[0]}]
 # asynchronous input into a synchroniser: no hold check
 set_false_path -hold -from [get_ports {i[0]}]
 

@@ -2,6 +2,8 @@
 # OpenROAD), for flow/run_flow.sh: the final database and its extraction
 # (6_final.odb, 6_final.spef, the flow's RCX on the platform's rules), one
 # corner's Liberty, the SDC with the tree built (clock propagated, 5 % derate).
+# The extraction is one RC corner at both library corners: the platform's
+# rules (rcx_patterns.rules) hold a single model.
 # Environment: HELTRA_ODB HELTRA_SPEF HELTRA_LIB HELTRA_SDC HELTRA_CORNER
 # HELTRA_REPORT. The report ends with the lines that flow/flow_figures.py
 # reads:

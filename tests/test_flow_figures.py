@@ -126,3 +126,15 @@ def test_command_garbled_report_exits_1():
             "--klayout-drc", str(CASES / "drc_clean.lyrdb"))
     assert r.returncode == 1
     assert r.stdout == ""
+
+
+def test_flow_script_without_the_flow_exits_non_zero(tmp_path):
+    # a machine without OpenROAD-flow-scripts: the script stops before it
+    # removes or writes anything
+    env = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path),
+           "FLOW_HOME": str(tmp_path / "no_flow"), "PDK_ROOT": str(tmp_path / "no_kit")}
+    r = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh")], env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "is missing" in r.stderr
+    assert "slack" not in r.stdout
