@@ -6,21 +6,24 @@
 #      flow/constraint.sdc, slow and fast library corners);
 #   2. KLayout DRC of its GDS: the flow's own deck (sg13g2_minimal) and the
 #      kit's main deck (run_drc.py), both without the global density rules
-#      (a chip's fill meets those, not a block's: see below);
+#      (a chip's fill meets those, not a block's: see below), and the kit's
+#      antenna deck;
 #   3. the routed design's timing at each library corner alone, with its
 #      extraction and the SDC's 5 % derate (flow/sta_corner.tcl);
 #   4. flow/flow_figures.py prints
 #        slack_slow_ns = X   worst of setup and hold, slow corner
 #        slack_fast_ns = X   the same, fast corner
-#        violations = N      detailed-route DRC + antenna + both KLayout decks
+#        violations = N      detailed-route DRC + the router's antenna check
+#                            + the three KLayout decks' markers
 # Everything is written under build/flow/ (WORK_HOME); nothing into $FLOW_HOME
 # or $PDK_ROOT. NUM_CORES (default 2) caps the tools' threads. Any failed step
 # exits non-zero, and so does a missing or unparsed report.
 #
 # Density: the decks' global density rules (Activ, GatPoly, Metal1-5,
 # TopMetal1-2 coverage over the whole layout or 800 um windows) fail on a
-# 210 um block of logic and are met by the chip's fill; the kit's runner skips
-# them with --no_density, and the flow's deck with densityRules=false.
+# 210 um block of logic (the flow's deck with them: 15 markers, all of them
+# density rules) and are met by the chip's fill; the kit's runner skips them
+# with --no_density, and the flow's deck with densityRules=false.
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 cd "$ROOT"
@@ -64,6 +67,14 @@ python3 "$KIT_DRC" --path="$RES/6_final.gds" --topcell=heltra_logic --run_dir="$
 if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "<item>" "$KIT_RDB" 2>/dev/null; }; then
   fail "the kit's DRC" build/flow/drc/kit.log
 fi
+# the kit's antenna rules on the GDS, beside the router's own antenna check
+ANT_RDB="$WORK/drc/kit_antenna/6_final_heltra_logic_antenna.lyrdb"
+rc=0
+python3 "$KIT_DRC" --path="$RES/6_final.gds" --topcell=heltra_logic --run_dir="$WORK/drc/kit_antenna" \
+  --antenna_only --mp="$NUM_CORES" > "$WORK/drc/kit_antenna.log" 2>&1 || rc=$?
+if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "<item>" "$ANT_RDB" 2>/dev/null; }; then
+  fail "the kit's antenna check" build/flow/drc/kit_antenna.log
+fi
 
 # 3. timing, one library corner at a time
 for corner in slow fast; do
@@ -83,4 +94,4 @@ echo "flow: wall time $(( $(date +%s) - start )) s" >&2
 python3 flow/flow_figures.py \
   --slow "$WORK/timing/slow.rpt" --fast "$WORK/timing/fast.rpt" \
   --route-log "$LOGS/5_2_route.log" \
-  --klayout-drc "$WORK/drc/minimal.lyrdb" --klayout-drc "$KIT_RDB"
+  --klayout-drc "$WORK/drc/minimal.lyrdb" --klayout-drc "$KIT_RDB" --klayout-drc "$ANT_RDB"
