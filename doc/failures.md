@@ -268,3 +268,15 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   tt, so no ratio gives 5 ps at ss with tt and ff_cold within 5 ps. It needs an
   offset that keeps its size across corners and does not slow the net it sits on;
   rppd delays did slow it (attempts 1 and 2). Three attempts recorded; stopped here.
+- **Logic flow: 18 clock-tree drivers partly unannotated in the timing.** Seen when
+  flow/sta_corner.tcl read the routed logic's 6_final.spef (131 warnings). Cause:
+  OpenROAD escapes the brackets in the clock-tree cells' names, which it derives
+  from the clock port i[3] (clkbuf_*_i\[3\]), and its own SPEF reader then does not
+  find those instances. Fix: the timing script removes the two escapes in a copy of
+  the SPEF and stops unless every driver with loads is annotated.
+- **Logic flow: the global density rules.** With them on, the flow's DRC deck gives
+  15 markers on the 211 x 211 um logic block, all global density rules (Activ,
+  GatPoly, metal coverage), which the chip's fill meets, not a block this small. The
+  flow's DRC runs without density rules (the flow's deck with densityRules=false,
+  the kit's main deck with --no_density) plus the kit's antenna deck; this is a
+  choice, written here, and the chip's fill must meet density at integration.
