@@ -12,7 +12,7 @@ CONFIG := signoff/heltra.toml
 # a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test crossings clean
+.PHONY: all main tables stimuli ratings logic logic-test gds layout-png unit signoff test crossings records clean
 
 all: main
 
@@ -79,6 +79,16 @@ crossings: logic gds
 	$(SIGNOFF) sim crossings/heltra_crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
+# records too long for CI, through the model (outside CI): the model bench at each
+# corner writes its parameters (build/records/sim/spec/model/CORNER/model_params.json),
+# then model/records.py writes impedance against every code, eye against data rate
+# (1-10 Gb/s) and ripple-to-jitter (10 kHz-1 GHz) as CSV, and build/records/records.md
+RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+records: gds
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 --out build/records/sim
+	$(PYTHON) model/records.py build/records/sim build/records $(RECORD_CORNERS)
 
 clean:
 	rm -rf build

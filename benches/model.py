@@ -75,12 +75,15 @@ def read_columns(text, names):
     if len(lines) < 4:
         raise BenchError("a data file holds fewer than three rows")
     header = [re.sub(r"^v\((.*)\)$", r"\1", n.lower()) for n in lines[0].split()]
-    try:
-        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise BenchError(f"a data row is not numbers: {lines[1][:60]!r}...") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise BenchError(f"data rows do not match the header {header}")
+    rows = []
+    for line in lines[1:]:
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise BenchError(f"a data row is not numbers: {line[:60]!r}") from None
+        if len(rows[-1]) != len(header):
+            raise BenchError(f"data rows do not match the header {header}: {line[:60]!r}")
+    rows = np.array(rows)
     if not np.all(np.isfinite(rows)):
         raise BenchError("a data value is not finite")
     out = {}
