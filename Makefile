@@ -85,9 +85,10 @@ crossings: logic gds
 # then model/records.py writes impedance against every code, eye against data rate
 # (1-10 Gb/s) and ripple-to-jitter (10 kHz-1 GHz) as CSV, and build/records/records.md
 RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+RECORD_JOBS ?= 1
 records: gds
 	@mkdir -p build/records
-	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 --out build/records/sim
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/records/sim
 	$(PYTHON) model/records.py build/records/sim build/records $(RECORD_CORNERS)
 
 clean:

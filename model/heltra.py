@@ -209,9 +209,9 @@ def ramp_response(t, t0, rise, tau):
 
 
 def edges(bits, ui, t_start, delay_rise, delay_fall, skew=0.0):
-    """(time, +1 or -1) of each source transition of one side: a data edge at bit k
-    reaches the side's source at t_start + k ui + the predriver's delay (rise or fall of
-    the side's own data), plus skew. The level before the first bit is bits' idle 0."""
+    """(time, +1 or -1) of each data transition at one side's source: a data edge at bit
+    k reaches it at t_start + k ui + the delay of rising or falling data (DIN to the
+    differential crossing, deck predriver), plus skew. The data is 0 before the first bit."""
     out, level = [], 0
     for k, bit in enumerate(bits):
         if bit != level:
@@ -240,7 +240,8 @@ def side_waves(t, bits, ui, t_start, params, op):
     rise = params["edge_s"] / 0.6
     d_r, d_f = params["delay_rise_s"], params["delay_fall_s"]
     p_edges = edges(bits, ui, t_start, d_r, d_f)
-    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_f, d_r, params["skew_s"])]
+    # TXN's source moves the other way at the same data edge, skew later
+    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_r, d_f, params["skew_s"])]
     # from data 0: s_p = 0, s_n = 1, so d = s_p - s_n = -1 and c = (s_p + s_n) / 2 = 1/2
     src_p = np.zeros_like(t)
     src_n = np.ones_like(t)
