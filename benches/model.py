@@ -165,8 +165,9 @@ PREDRIVER_RUNS = (("nom", 1.0, 1.0), ("vdd_lo", 1 - SUPPLY_STEP, 1.0), ("vdd_hi"
 def predriver_figures(facts):
     """Crossing times of the predriver deck -> delays, skew and edges (seconds).
     delay_rise_RUN: DIN rising through VDD/2 to the differential zero crossing (mean of
-    two edges), delay_fall_RUN the same for falling data; skew_s: TXN's mid-level
-    crossing less TXP's, mean of four edges; edge_s: the worst 20-80 % time of the
+    two edges), delay_fall_RUN the same for falling data; skew_rise_s, skew_fall_s:
+    TXN's mid-level crossing less TXP's at rising and at falling data (mean of two edges
+    each; the two can differ in sign); edge_s: the worst 20-80 % time of the
     16-leg groups' gate nets PG0 and NG0 of TXP, two rises and two falls each;
     delay_din_gate_s: DIN to the first gate net to reach mid level, mean of the edges."""
     def get(name):
@@ -177,8 +178,8 @@ def predriver_figures(facts):
     for run, _, _ in PREDRIVER_RUNS:
         out[f"delay_rise_{run}"] = sum(get(f"out_r{k}_{run}") - get(f"din_r{k}_{run}") for k in (1, 2)) / 2
         out[f"delay_fall_{run}"] = sum(get(f"out_f{k}_{run}") - get(f"din_f{k}_{run}") for k in (1, 2)) / 2
-    out["skew_s"] = sum(get(f"txn_f{k}_nom") - get(f"txp_r{k}_nom") + get(f"txn_r{k}_nom") - get(f"txp_f{k}_nom")
-                        for k in (1, 2)) / 4
+    out["skew_rise_s"] = sum(get(f"txn_f{k}_nom") - get(f"txp_r{k}_nom") for k in (1, 2)) / 2
+    out["skew_fall_s"] = sum(get(f"txn_r{k}_nom") - get(f"txp_f{k}_nom") for k in (1, 2)) / 2
     edges_pg = [get(f"pg20_f{k}_nom") - get(f"pg80_f{k}_nom") for k in (1, 2)]
     edges_pg += [get(f"pg80_r{k}_nom") - get(f"pg20_r{k}_nom") for k in (1, 2)]
     edges_ng = [get(f"ng80_r{k}_nom") - get(f"ng20_r{k}_nom") for k in (1, 2)]
@@ -451,7 +452,7 @@ def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre)
                             for n in ("nom", "vdd_lo", "vdd_hi", "vdrv_hi")}, vdd, reg["vdrv_v"])
     return {"corner": corner, "temp_c": temp_c, "vdd_v": vdd, "vdrv_v": reg["vdrv_v"],
             "c_array_f": legs["c_array_f"], "c_array_wire_f": c_wire,
-            "edge_s": pre["edge_s"], "skew_s": pre["skew_s"],
+            "edge_s": pre["edge_s"], "skew_rise_s": pre["skew_rise_s"], "skew_fall_s": pre["skew_fall_s"],
             "delay_rise_s": pre["delay_rise_nom"], "delay_fall_s": pre["delay_fall_nom"],
             "k_vdd_s_per_v": k_vdd, "k_vdrv_s_per_v": k_vdrv,
             "cmp_noise_vrms": pre["cmp_noise_vrms"], "out_noise_vrms": reg["out_noise_vrms"],
@@ -492,7 +493,8 @@ def model_figures(params, codes_t, z_t, eye_t):
         "r_poly_up_ohm": op["r_poly_up"], "r_poly_dn_ohm": op["r_poly_dn"],
         "c_array_ff": 1e15 * p["c_array_f"], "c_array_wire_ff": 1e15 * p["c_array_wire_f"],
         "tau_diff_model_ps": 1e12 * e["tau_d"],
-        "edge_ps": 1e12 * p["edge_s"], "skew_ps": 1e12 * p["skew_s"],
+        "edge_ps": 1e12 * p["edge_s"], "skew_rise_ps": 1e12 * p["skew_rise_s"],
+        "skew_fall_ps": 1e12 * p["skew_fall_s"],
         "delay_rise_ps": 1e12 * p["delay_rise_s"], "delay_fall_ps": 1e12 * p["delay_fall_s"],
         "k_vdd_ps_per_mv": p["k_vdd_s_per_v"] * 1e9, "k_vdrv_ps_per_mv": p["k_vdrv_s_per_v"] * 1e9,
         "vdrv_v": p["vdrv_v"],

@@ -45,7 +45,7 @@ C_PAD_WIRE = 10e-15        # pad routing wire load per output (analog/tx_analog.
 K_BOLTZMANN = 1.380649e-23
 
 # keys of model_params.json (written by benches/model.py) and their shapes
-SCALARS = ("temp_c", "vdd_v", "vdrv_v", "c_array_f", "c_array_wire_f", "edge_s", "skew_s",
+SCALARS = ("temp_c", "vdd_v", "vdrv_v", "c_array_f", "c_array_wire_f", "edge_s", "skew_rise_s", "skew_fall_s",
            "delay_rise_s", "delay_fall_s", "k_vdd_s_per_v", "k_vdrv_s_per_v",
            "cmp_noise_vrms", "out_noise_vrms", "out_noise_band_hz")
 CURVES = {"leg_up": ("v", "r_leg", "r_sw", "r_poly"), "leg_dn": ("v", "r_leg", "r_sw", "r_poly"),
@@ -208,15 +208,17 @@ def ramp_response(t, t0, rise, tau):
     return out
 
 
-def edges(bits, ui, t_start, delay_rise, delay_fall, skew=0.0):
+def edges(bits, ui, t_start, delay_rise, delay_fall, skew_rise=0.0, skew_fall=0.0):
     """(time, +1 or -1) of each data transition at one side's source: a data edge at bit
     k reaches it at t_start + k ui + the delay of rising or falling data (DIN to the
-    differential crossing, deck predriver), plus skew. The data is 0 before the first bit."""
+    differential crossing, deck predriver), plus that edge's skew. The data is 0 before
+    the first bit."""
     out, level = [], 0
     for k, bit in enumerate(bits):
         if bit != level:
-            step = 1 if bit else -1
-            out.append((t_start + k * ui + (delay_rise if step > 0 else delay_fall) + skew, step))
+            rising = bit == 1
+            delay = (delay_rise + skew_rise) if rising else (delay_fall + skew_fall)
+            out.append((t_start + k * ui + delay, 1 if rising else -1))
             level = bit
     return out
 
@@ -232,7 +234,7 @@ def side_waves(t, bits, ui, t_start, params, op):
       differential  tau_d = C / (1/Z_s + 2/R_load)   common mode  tau_c = Z_s C
     The source's transition is a ramp of 0-100 % duration edge_20_80 / 0.6 (the
     predriver's leg-gate edge, benches/model.py deck predriver). TXN's source switches
-    skew after TXP's (deck predriver). Superposition of ramp responses over the bits."""
+    after TXP's by the skew of rising or of falling data (deck predriver). Superposition of ramp responses over the bits."""
     c_node = C_PAD + C_PAD_WIRE + params["c_array_f"]
     z_s = 0.5 * (op["z_up"] + op["z_dn"])
     tau_d = c_node / (1.0 / z_s + 2.0 / R_LOAD)
@@ -240,8 +242,9 @@ def side_waves(t, bits, ui, t_start, params, op):
     rise = params["edge_s"] / 0.6
     d_r, d_f = params["delay_rise_s"], params["delay_fall_s"]
     p_edges = edges(bits, ui, t_start, d_r, d_f)
-    # TXN's source moves the other way at the same data edge, skew later
-    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_r, d_f, params["skew_s"])]
+    # TXN's source moves the other way at the same data edge, that edge's skew later
+    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_r, d_f, params["skew_rise_s"],
+                                             params["skew_fall_s"])]
     # from data 0: s_p = 0, s_n = 1, so d = s_p - s_n = -1 and c = (s_p + s_n) / 2 = 1/2
     src_p = np.zeros_like(t)
     src_n = np.ones_like(t)

@@ -24,7 +24,7 @@ def ideal_params(r_leg=1700.0, c_node=None, zout_ohm=1e-9, **changes):
     f = np.logspace(4, 10, 13)
     c_array = (c_node - heltra.C_PAD - heltra.C_PAD_WIRE) if c_node else 0.6e-12
     params = {"temp_c": 27.0, "vdd_v": 1.2, "vdrv_v": VDRV, "c_array_f": c_array, "c_array_wire_f": 50e-15,
-              "edge_s": 1e-15, "skew_s": 0.0, "delay_rise_s": 0.0, "delay_fall_s": 0.0,
+              "edge_s": 1e-15, "skew_rise_s": 0.0, "skew_fall_s": 0.0, "delay_rise_s": 0.0, "delay_fall_s": 0.0,
               "k_vdd_s_per_v": 0.0, "k_vdrv_s_per_v": 0.0, "cmp_noise_vrms": 50e-6,
               "out_noise_vrms": 80e-6, "out_noise_band_hz": 1e10,
               "leg_up": curve, "leg_dn": dict(curve),
@@ -132,10 +132,29 @@ def test_rise_and_fall_delay_either_way(rise, fall):
 @pytest.mark.parametrize("skew", [30e-12, -30e-12])
 def test_skew_either_sign_closes_the_eye_alike(skew):
     base = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12)), UI)["eye_v"]
-    e = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_s=skew)), UI)["eye_v"]
-    e_other = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_s=-skew)), UI)["eye_v"]
+    e = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_rise_s=skew, skew_fall_s=skew)),
+                   UI)["eye_v"]
+    e_other = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_rise_s=-skew,
+                                                          skew_fall_s=-skew)), UI)["eye_v"]
     assert e < base
     assert e == pytest.approx(e_other, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, -30e-12), (-30e-12, 30e-12)])
+def test_skew_of_opposite_signs_is_not_averaged_away(rise, fall):
+    """TXN late on rising data and early on falling data (or the reverse) closes the eye;
+    a mean skew of zero would not (a single one is 60 ps shorter at TXN: ~5 mV here)."""
+    base = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12)), UI)["eye_v"]
+    e = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_rise_s=rise, skew_fall_s=fall)),
+                   UI)["eye_v"]
+    assert e < base - 0.003
+
+
+def test_edges_of_each_direction():
+    got = heltra.edges([0, 1, 1, 0, 1], UI, 1e-9, 300e-12, 280e-12, 5e-12, -3e-12)
+    assert [s for _, s in got] == [1, -1, 1]
+    assert [t for t, _ in got] == pytest.approx([1e-9 + UI + 305e-12, 1e-9 + 3 * UI + 277e-12,
+                                                 1e-9 + 4 * UI + 305e-12])
 
 
 # ---------------------------------------------------------------- ripple
@@ -233,7 +252,7 @@ def test_missing_key_fails(tmp_path, key):
         heltra.load_params(path)
 
 
-@pytest.mark.parametrize("change", [{"edge_s": "fast"}, {"vdrv_v": -0.87}, {"skew_s": None},
+@pytest.mark.parametrize("change", [{"edge_s": "fast"}, {"vdrv_v": -0.87}, {"skew_rise_s": None},
                                     {"psrr": {"f": [1, 2, 3], "re": [1, "x", 1], "im": [0, 0, 0]}},
                                     {"zout": {"f": [3, 2, 1], "re": [1, 1, 1], "im": [0, 0, 0]}}])
 def test_garbled_values_fail(change):

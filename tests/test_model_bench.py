@@ -97,7 +97,8 @@ def crossing_facts(skew=5e-12, d_rise=290e-12, d_fall=280e-12):
 @pytest.mark.parametrize("skew", [5e-12, -5e-12])
 def test_predriver_figures_signs(skew):
     r = bench.predriver_figures(crossing_facts(skew=skew))
-    assert r["skew_s"] == pytest.approx(skew)
+    assert r["skew_rise_s"] == pytest.approx(skew)
+    assert r["skew_fall_s"] == pytest.approx(skew)
     assert r["delay_rise_nom"] == pytest.approx(290e-12)
     assert r["delay_fall_nom"] == pytest.approx(280e-12)
     assert r["edge_pg_s"] == pytest.approx(40e-12)   # the 20-80 % of PG's rise, the slower
