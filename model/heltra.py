@@ -1,11 +1,13 @@
 """Heltra model: impedance against code, DC swing, PRBS7 eye, supply-ripple jitter, noise.
 
 The equations of the technique are those of the lecture notes "High-swing VM output
-driver" (cited below by section: "R_T", the leg as switch plus poly resistor and the
-array of N legs; "Trim", impedance set by the number of legs at each corner;
-"Levels", the driven levels V_op, V_on and the differential swing). Every parameter
-comes from a block simulation that benches/model.py makes at the same corner and
-writes to model_params.json; the bench that measured it is named beside its use.
+driver". The notes carry no numbered sections; they are cited below by the part that
+holds the equation: section R_T (R_T = R_mos + R_p with R_p >> R_mos, and
+R_T = (R_mos + R_poly) / N for N legs in parallel), section Trim (N at the typical
+corner, M > N legs at the slow corner), section Levels (V_op = 3/4 V_DD,Tx,
+V_on = 1/4 V_DD,Tx with the off side open, and V_op - V_on). Every parameter comes
+from a block simulation that benches/model.py makes at the same corner and writes to
+model_params.json; the deck that measured it is named beside its use.
 
 Functions:
   load_params(path)             the parameters file; a missing or garbled file or key raises
