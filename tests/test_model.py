@@ -170,9 +170,7 @@ def test_ripple_through_a_resistive_rail():
 def test_ripple_of_a_charge_on_a_capacitive_rail():
     """1 pC drawn in 10 ps from 30 pF (with 10 kohm across it: RC = 300 ns): -Q/C = -33.3 mV."""
     c, r = 30e-12, 1e4
-    f = np.logspace(4, 10, 121)
-    z = r / (1 + 2j * np.pi * f * r * c)
-    p = heltra.check_params(ideal_params(zout={"f": f.tolist(), "re": z.real.tolist(), "im": z.imag.tolist()}))
+    p = heltra.check_params(ideal_params(zout=rc_rail(r, c)))
     t = np.arange(0, 10e-9, 1e-12)
     i = np.where((t >= 2e-9) & (t < 2.01e-9), 0.1, 0.0)
     dv = heltra.vdrv_ripple(t, i, p)
