@@ -86,10 +86,13 @@ crossings: logic gds
 # (1-10 Gb/s) and ripple-to-jitter (10 kHz-1 GHz) as CSV, and build/records/records.md
 RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 RECORD_JOBS ?= 1
+# (the records are written even when a corner's run fails; the target then fails too)
 records: gds
 	@mkdir -p build/records
-	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/records/sim
-	$(PYTHON) model/records.py build/records/sim build/records $(RECORD_CORNERS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) \
+	  --out build/records/sim 2>&1 | tee build/records/sim.log; sim=$${PIPESTATUS[0]}; \
+	$(PYTHON) model/records.py build/records/sim build/records $(RECORD_CORNERS) build/records/sim.log; \
+	rec=$$?; exit $$(( sim != 0 || rec != 0 ))
 
 clean:
 	rm -rf build

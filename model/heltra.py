@@ -225,6 +225,20 @@ def edges(bits, ui, t_start, delay_rise, delay_fall, skew_rise=0.0, skew_fall=0.
     return out
 
 
+def common_skew(params):
+    """The TXN-TXP timing offset of the sources: the mean of the skews measured at
+    rising and at falling data (deck predriver, each output's mid-level crossing).
+    Their difference, the same sign for both outputs (the rising pad crosses mid level
+    earlier than the falling one: +10/-11 ps at tt, +21/-28 ps at ss_hot, model bench),
+    is not a timing offset of the sources: applied as one (TXN's pull-up still on while
+    TXP's comes on) it drew about twice the transistors' VDRV ripple at ss_cold and
+    ss_hot (57-59 mVpp against 26-30 mVpp) and put the model's eye 6.5 % under the
+    transistors' there. The pull-up leg conducts only in the lowest ~0.4 V of its
+    gate's 1.2 V swing (its VSG is VDRV), so the pads' rise and fall differ in shape
+    more than in time. It stays in the parameters file and is printed."""
+    return 0.5 * (params["skew_rise_s"] + params["skew_fall_s"])
+
+
 def side_waves(t, bits, ui, t_start, params, op):
     """Differential and common-mode response of the two outputs, normalised (0..1 per side).
 
@@ -236,7 +250,7 @@ def side_waves(t, bits, ui, t_start, params, op):
       differential  tau_d = C / (1/Z_s + 2/R_load)   common mode  tau_c = Z_s C
     The source's transition is a ramp of 0-100 % duration edge_20_80 / 0.6 (the
     predriver's leg-gate edge, benches/model.py deck predriver). TXN's source switches
-    after TXP's by the skew of rising or of falling data (deck predriver). Superposition of ramp responses over the bits."""
+    common_skew after TXP's (deck predriver). Superposition of ramp responses over the bits."""
     c_node = C_PAD + C_PAD_WIRE + params["c_array_f"]
     z_s = 0.5 * (op["z_up"] + op["z_dn"])
     tau_d = c_node / (1.0 / z_s + 2.0 / R_LOAD)
@@ -244,9 +258,9 @@ def side_waves(t, bits, ui, t_start, params, op):
     rise = params["edge_s"] / 0.6
     d_r, d_f = params["delay_rise_s"], params["delay_fall_s"]
     p_edges = edges(bits, ui, t_start, d_r, d_f)
-    # TXN's source moves the other way at the same data edge, that edge's skew later
-    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_r, d_f, params["skew_rise_s"],
-                                             params["skew_fall_s"])]
+    # TXN's source moves the other way at the same data edge, skew later
+    skew = common_skew(params)
+    n_edges = [(te, -s) for te, s in edges(bits, ui, t_start, d_r, d_f, skew, skew)]
     # from data 0: s_p = 0, s_n = 1, so d = s_p - s_n = -1 and c = (s_p + s_n) / 2 = 1/2
     src_p = np.zeros_like(t)
     src_n = np.ones_like(t)

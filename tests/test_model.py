@@ -140,14 +140,16 @@ def test_skew_either_sign_closes_the_eye_alike(skew):
     assert e == pytest.approx(e_other, rel=0.01)
 
 
-@pytest.mark.parametrize("rise, fall", [(30e-12, -30e-12), (-30e-12, 30e-12)])
-def test_skew_of_opposite_signs_is_not_averaged_away(rise, fall):
-    """TXN late on rising data and early on falling data (or the reverse) closes the eye;
-    a mean skew of zero would not (a single one is 60 ps shorter at TXN: ~5 mV here)."""
-    base = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12)), UI)["eye_v"]
+@pytest.mark.parametrize("rise, fall", [(30e-12, 10e-12), (10e-12, 30e-12)])
+def test_sources_take_the_mean_skew_either_order(rise, fall):
+    """TXN's source is offset by the mean of the rising-data and falling-data skews."""
+    mean = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_rise_s=20e-12,
+                                                       skew_fall_s=20e-12)), UI)["eye_v"]
     e = heltra.eye(heltra.check_params(ideal_params(c_node=1.15e-12, skew_rise_s=rise, skew_fall_s=fall)),
                    UI)["eye_v"]
-    assert e < base - 0.003
+    assert e == pytest.approx(mean, rel=1e-9)
+    p = heltra.check_params(ideal_params(skew_rise_s=rise, skew_fall_s=fall))
+    assert heltra.common_skew(p) == pytest.approx(20e-12)
 
 
 def test_edges_of_each_direction():

@@ -51,3 +51,23 @@ def test_records_garbled_parameters_fail(tmp_path):
                            str(tmp_path / "rec"), "tt"], capture_output=True, text=True)
     assert done.returncode == 1
     assert "not JSON" in (tmp_path / "rec" / "records.md").read_text()
+
+
+def test_sim_log_rows_and_failed_runs():
+    text = ("model tt: eye_error_pct=0.3\n"
+            "model ss_hot: the command of bench model exited with 1: model.py: ngspice eye failed\n"
+            "row model_eye, missed on the schematic: 6.5 % (at most 5) at ss_cold\n")
+    rows, failed = records.sim_log_lines(text)
+    assert rows == ["row model_eye, missed on the schematic: 6.5 % (at most 5) at ss_cold"]
+    assert failed == ["model ss_hot: the command of bench model exited with 1: model.py: ngspice eye failed"]
+
+
+def test_records_with_a_sim_log_lacking_rows_fail(tmp_path):
+    folder = tmp_path / "sim" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_params.json").write_text(json.dumps(ideal_params()))
+    (tmp_path / "sim.log").write_text("nothing useful\n")
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "records.py"), str(tmp_path / "sim"),
+                           str(tmp_path / "rec"), "tt", str(tmp_path / "sim.log")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "no row line" in (tmp_path / "rec" / "records.md").read_text()
