@@ -308,7 +308,7 @@ class Run:
                  "delete all", f"noise v(txp,txn) VSUP dec 10 {lo:g} {hi:g}",
                  # the integrated noise is the current plot after the analysis
                  "let on = onoise_total", 'echo "out_noise_vrms $&on" >> regulator.out', ".endc"]
-        # KLU breaks .noise (project notes): the sparse solver for this deck
+        # the sparse solver for this deck: KLU breaks .noise in ngspice
         text = self.ngspice("regulator", ".options sparse\n" + tx_bench("VDINSRC dinsrc 0 0") + "\n".join(ctrl) + "\n")
         facts = facts_of(text, ("vdrv_v", "i_load_a", "out_noise_vrms"))
         zout = read_columns((self.folder / "zout.dat").read_text(), ("frequency", "zre", "zim"))

@@ -38,11 +38,11 @@ import eye as eye_measure  # noqa: E402
 import prbs  # noqa: E402
 
 TARGET_OHM = 50.0          # per side (Heltra specification, section The product)
-BASE_LEGS = 16             # legs always on; code 0..31 adds one leg a step (architecture, Codes)
+BASE_LEGS = 16             # legs always on; code 0..31 adds one leg a step (Heltra architecture, section Blocks)
 CODES = range(32)
 R_LOAD = 100.0             # differential termination
-R_REF = 150.0              # the calibration's reference resistor (architecture, replica)
-C_PAD = 0.5e-12            # pad load per output (specification, eye row)
+R_REF = 150.0              # the calibration's reference resistor (Heltra architecture, section Top-level ports)
+C_PAD = 0.5e-12            # pad load per output (Heltra specification, section Conditions and binding rows)
 C_PAD_WIRE = 10e-15        # pad routing wire load per output (analog/tx_analog.sp, XCPP/XCPN)
 K_BOLTZMANN = 1.380649e-23
 
@@ -372,7 +372,7 @@ def ripple_jitter_ps_per_mv(params, f):
 
 
 def quarter_leg_at_comparator(params, op=None):
-    """Calibration step 1 (architecture, Calibration sequence): the replica pull-down of
+    """Calibration step 1 (Heltra architecture, section Calibration sequence): the replica pull-down of
     N legs against R_REF from VDRV: V = VDRV R_pd / (R_pd + R_REF), R_pd = R_leg / N,
     dV/dN = -VDRV R_REF R_leg / (N (R_pd + R_REF))^2; a quarter leg is a quarter of it."""
     op = op or operating_point(params)

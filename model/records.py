@@ -30,7 +30,7 @@ import heltra  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RATES_GBPS = tuple(float(r) for r in np.arange(1.0, 10.01, 0.5))
 JITTER_F = tuple(float(f) for f in np.logspace(4, 9, 51))
-EYE_LIMIT = 0.70           # the eye row: ratio of the DC swing at 5 Gb/s (specification)
+EYE_LIMIT = 0.70           # the eye row: ratio of the DC swing at 5 Gb/s (Heltra specification, section Conditions and binding rows)
 
 
 def first_rate_below(rates, ratios, limit=EYE_LIMIT):
