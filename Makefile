@@ -15,7 +15,7 @@ CONFIG := signoff/heltra.toml
 # a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test gds layout-png flow unit signoff test crossings plots datasheet clean
+.PHONY: all main tables stimuli ratings logic logic-test gds layout-png flow unit signoff test crossings plots datasheet records clean
 
 all: main
 
@@ -97,6 +97,20 @@ crossings: logic gds
 	$(SIGNOFF) sim crossings/heltra_crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	  --samples 0 -j 6 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
+# records too long for CI, through the model (outside CI): the model bench at each
+# corner writes its parameters (build/records/sim/spec/model/CORNER/model_params.json),
+# then model/records.py writes impedance against every code, eye against data rate
+# (1-10 Gb/s) and ripple-to-jitter (10 kHz-1 GHz) as CSV, and build/records/records.md
+RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+RECORD_JOBS ?= 1
+# (the records are written even when a corner's run fails; the target then fails too)
+records: gds
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) \
+	  --out build/records/sim 2>&1 | tee build/records/sim.log; sim=$${PIPESTATUS[0]}; \
+	$(PYTHON) model/records.py build/records/sim build/records $(RECORD_CORNERS) build/records/sim.log; \
+	rec=$$?; exit $$(( sim != 0 || rec != 0 ))
 
 clean:
 	rm -rf build
