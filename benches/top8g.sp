@@ -17,6 +17,8 @@ Heltra at 8 Gb/s: codes from a DC search, then PRBS7 into 100 ohm and 0.5 pF per
 * are searched at once (their driven levels move by well under a code step
 * when the other array's code moves by one).
 .include ../analog/tx_analog.sp
+* the extracted leg array's simulator option (its reason in the file)
+.include rshunt.inc
 * reltol 1e-3 (ngspice's default) in place of the project's 1e-4 for this long
 * transient, as in benches/tx_bench.inc
 .option reltol=1e-3

@@ -66,3 +66,13 @@ def test_read_columns(tmp_path):
         plots.read_columns(p, ("tfdb",))
     with pytest.raises(plots.BadInput):
         plots.read_columns(write(tmp_path / "g.dat", " frequency tndb\n 1e3 x\n 1e4 54\n"), ("tndb",))
+
+
+def test_model_params_missing_and_garbled(tmp_path):
+    with pytest.raises(plots.BadInput):
+        plots.model_params(tmp_path, "tt")
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_params.json").write_text("{not json")
+    with pytest.raises(plots.BadInput):
+        plots.model_params(tmp_path, "tt")

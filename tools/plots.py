@@ -33,6 +33,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import eye  # noqa: E402
+import heltra  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 ARRAYS = {"up_p": "pull-up, TXP", "up_n": "pull-up, TXN", "dn_p": "pull-down, TXP", "dn_n": "pull-down, TXN"}
@@ -176,6 +177,50 @@ def plot_loop(spec, out):
     plt.close(fig)
 
 
+def model_params(spec, corner):
+    try:
+        return heltra.load_params(spec / "model" / corner / "model_params.json")
+    except heltra.BadParams as error:
+        raise BadInput(str(error)) from None
+
+
+def plot_psrr(spec, out):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+        p = model_params(spec, corner)
+        f = np.logspace(4, 10, 300)
+        ax.semilogx(f, -20 * np.log10(np.abs(heltra.psrr_gain_at(p, f))), color=colour, lw=1, label=corner)
+    ax.axhline(30, color="0.5", lw=0.5, ls="--")
+    ax.axvline(1e6, color="0.5", lw=0.5, ls=":")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("rejection VDD to VDRV (dB)")
+    ax.set_title("Supply rejection, 1.2 V supply to the driver rail, output static at full current\n"
+                 "transistors (model bench's regulator run); dashed: the 30 dB row at 1 MHz", fontsize=8)
+    ax.legend(fontsize=6)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "psrr.png", dpi=DPI)
+    plt.close(fig)
+
+
+def plot_jitter(spec, out):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+        p = model_params(spec, corner)
+        f = np.logspace(4, 9, 200)
+        ax.semilogx(f, heltra.ripple_jitter_ps_per_mv(p, f), color=colour, lw=1, label=corner)
+    ax.set_xlabel("frequency of the ripple on VDD (Hz)")
+    ax.set_ylabel("jitter (ps pp per mV of VDD ripple)")
+    ax.set_title("Supply-ripple-to-jitter: predriver delay against VDD, and VDRV through PSRR(f)\n"
+                 "model (parameters from the model bench's block runs)", fontsize=8)
+    ax.set_ylim(bottom=0)
+    ax.legend(fontsize=6)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "ripple_jitter.png", dpi=DPI)
+    plt.close(fig)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
@@ -186,6 +231,8 @@ def main(argv):
         plot_eye(spec, out)
         plot_impedance(spec, out)
         plot_loop(spec, out)
+        plot_psrr(spec, out)
+        plot_jitter(spec, out)
     except (BadInput, eye.BadInput) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
