@@ -39,14 +39,17 @@ and with the comparator's inputs swapped, averaged, plus half an LSB.
 
 Files: `analog/` (one subcircuit a file: leg_pu, leg_pd, leg_array, predriver,
 splitter, replica with its leaf cells gate_drv and tgate, comparator, err_amp, bias,
-regulator, tx_analog; heltra_io is the
-logic's boundary in d_cosim, heltra_tx the whole IP), `rtl/` (heltra_cal, heltra_ctrl,
-heltra_logic), `benches/` (ngspice decks and the measurement scripts eye.py, cal.py),
-`layout/` (the leg array's drawing scripts), `tools/` (table, stimulus, rating-check
-and crossings-table generators), `signoff/` (sign-off configurations, locked limits,
-pending list), `crossings/` (the crossings' configuration, outside CI), `tests/`
-(pytest, the logic's Icarus test, planted faults in tests/faults/), `doc/` (design
-review table, failure notes, crossings, layout pictures).
+regulator, tx_analog; heltra_io is the logic's boundary in d_cosim, heltra_tx the
+whole IP), `rtl/` (heltra_cal, heltra_ctrl, heltra_logic), `benches/` (ngspice decks
+and the measurement scripts eye.py, cal.py, model.py), `model/` (the Python model,
+heltra.py, and records.py for `make records`), `flow/` (the logic's OpenROAD flow
+script, its configuration, SDC and figures), `layout/` (the leg array's drawing
+scripts), `tools/` (table, stimulus, rating-check, crossings-table, datasheet-table
+and plot generators), `signoff/` (sign-off configurations, locked limits, pending
+list), `crossings/` (the crossings' configuration, outside CI), `tests/` (pytest, the
+logic's self-checking bench and reset test, planted faults in tests/faults/), `doc/`
+(datasheet and its curves, design review table, failure notes, crossings, layout
+pictures).
 
 ## Results
 
@@ -155,15 +158,20 @@ PASS.
 ## Set-up
 
 Two commands do all the set-up, from the project's root on a machine with the kit
-($PDK_ROOT/ihp-sg13g2), ngspice 45 with d_cosim, Icarus Verilog and the `signoff`
-command:
+($PDK_ROOT/ihp-sg13g2), ngspice 45 with d_cosim, Icarus Verilog, OpenROAD-flow-scripts
+($FLOW_HOME, with yosys, openroad and klayout) and the `signoff` command:
 
-    make          # the main job: the whole circuit at typical (top bench), ~6 min
-    make test     # what CI runs: tables, generated files, the logic's test, unit
+    make          # the main job: the whole circuit at typical (top bench), ~5 min
+    make test     # what CI runs: tables, generated files, the logic's bench, unit
                   # tests, the leg array's GDS, the whole sign-off (the leg array's
-                  # block configuration, then all benches at all corners), pending list
+                  # block configuration, then all benches at all corners, the model,
+                  # the logic's flow, the planted faults), pending list
 
 `.ci/run` installs what it uses (Debian and PyPI packages) and runs `make test`.
+Outside CI: `make records` (the model's long sweeps, ~14 min), `make crossings`,
+`make flow` (the logic's flow alone, ~4 min), and after a whole sign-off run
+`make plots` and `make datasheet RUN="..."` (doc/*.png and the datasheet's table,
+generated from build/signoff/heltra/spec).
 
 ## Sign-off
 
