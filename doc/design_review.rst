@@ -28,7 +28,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        LSB (rtl/heltra_cal.sv); replica copies with half- and quarter-weight legs
        (analog/replica.sp); PD_B keeps the quarter-leg value
      - logic bench (tests/logic/tb_heltra_cal.sv, replica and comparator from the
-       model's equations) in the CI run @CIRUN@: 25 fractional target pairs from
+       model's equations) in the CI run (README, commit 1f4497d): 25 fractional target pairs from
        16.6 to 47.1 legs, the pull-up above and below the pull-down, comparator
        offsets -3 to +3 mV and 0.1 mV rms noise (an estimate from .noise): every
        code within one of the model's best code, 0 failures; the planted logic
@@ -45,7 +45,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - each decision is the previous trial's; code 18 lands on 24 or 15
      - high
      - 4 CAL_CLK cycles per comparison behind a two-flop synchroniser
-     - logic bench with a 150 ns comparator delay, in the CI run @CIRUN@: all 680
+     - logic bench with a 150 ns comparator delay, in the CI run (README, commit 1f4497d): all 680
        clear decisions of the 4-cycle logic used their own trial; a 2-cycle copy
        of the logic got 100 of 100 wrong, each the previous trial's
    * - DR4 pass-gate overstress while VDRV is low
@@ -84,7 +84,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - readiness check first (two decisions, straight and swapped), retried every
        256 CAL_CLK cycles; CAL_ERR after 64 tries or when any search ends at a
        range end
-     - logic bench in the CI run @CIRUN@: comparator stuck low or high (CAL_ERR
+     - logic bench in the CI run (README, commit 1f4497d): comparator stuck low or high (CAL_ERR
        after 1.716 ms, no CAL_DONE), stuck low or high after readiness (CAL_DONE
        with CAL_ERR), four range ends (CAL_ERR), late comparator (lands within one
        code after 37 failed tries); the reset test (0 unknown outputs after
@@ -162,7 +162,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        [a, a + 1) quarter legs, so no quarter-leg PD_B does better than one quarter
        leg; the main codes round the full sum already ((a + b + 1) >> 1, then the
        nearest leg, equals the nearest leg of (a + b + 1) / 8)
-     - logic bench, CI run @CIRUN@: the quarter-leg results of all 25 target pairs
+     - logic bench, CI run (README, commit 1f4497d): the quarter-leg results of all 25 target pairs
        lie within (x - 1, x + 0.5] quarter legs of the model's crossing x, and every
        code within one of the best; cal_code at every corner (cal bench)
    * - R4-2 readiness does not see a comparator that is slow only on small inputs
