@@ -6,14 +6,18 @@ into 100 ohm from a 0.87 V driver rail made by an sg13_hv source-follower regula
 calibrated at start-up by a replica leg, a continuous-time comparator and a
 SystemVerilog search.
 
-**State: the whole circuit on transistors, the leg array drawn.** It calibrates
-itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners and at the
-crossings, and meets every binding row that has a bench, with the leg array
-extracted from its layout (layout/leg_array.py, signed off as a block by
-signoff/leg_array.toml) on both outputs and every other block from its schematic.
-Not built yet: the Python model, the logic's OpenROAD flow, and two of the four
-planted faults. What is not met or not built is listed in `signoff/pending`, which
-CI prints.
+**State: the whole specification built; SIGNOFF PASS.** The whole circuit on
+transistors calibrates itself and sends PRBS7 at 5 Gb/s with no bit error at all four
+corners, with the leg array extracted from its layout (layout/leg_array.py, signed off
+as a block by signoff/leg_array.toml) on both outputs and every other block from its
+schematic. The Python model (model/heltra.py) agrees with the transistors' eye within
+2 % at every corner; the calibration logic passes its self-checking bench around the
+model and its reset test, and goes through the kit's stock OpenROAD flow with no
+violation and positive slack at both corners; four planted faults are caught. The
+datasheet is [doc/datasheet.md](doc/datasheet.md). Still open, in `signoff/pending`
+(which CI prints): the 8 Gb/s stretch row, four of the architecture's budgets (rail
+ripple, CI time, predriver edges and skew at ss, the power target) and one design
+review finding (R3-1, high: readiness at a low VDDA).
 
 ## Block diagram
 
@@ -53,23 +57,23 @@ pictures).
 
 ## Results
 
-Run: `.ci/run` on a clean clone of this tree at commit 77cc5d7 (`make test`: its
+Run: `.ci/run` on a clean clone of this tree at commit 1f4497d (`make test`: its
 `signoff run signoff/leg_array.toml` and `signoff run signoff/heltra.toml`), on this
-machine, 2026-12-22, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C, wcs
+machine, 2026-12-23, all four corners (tt; ss_cold: ss, 1.08 V, 3.0 V, 0 C, wcs
 passives; ss_hot: ss, 1.08 V, 3.0 V, 85 C, wcs; ff_cold: ff, 1.32 V, 3.6 V, 0 C,
-bcs), mismatch rows at tt with 8 fixed seeds. Exit 0; heltra ended SIGNOFF OPEN
-(every failing item is on the pending list), leg_array SIGNOFF PASS. Netlist: every
-block from its schematic except the leg array, which is the extraction of its
-layout on both outputs (signoff reports such a row as "met on the schematic",
-since the other blocks are not drawn). Margin: distance of the worst figure from
-the limit.
+bcs), mismatch rows at tt with 8 fixed seeds. Exit 0; heltra SIGNOFF PASS (33 of 33
+spec items, 3 of 3 faults), leg_array SIGNOFF PASS. Netlist: every block from its
+schematic except the leg array, which is the extraction of its layout on both
+outputs (signoff reports such a row as "met on the schematic", since the other
+blocks are not drawn). Margin: distance of the worst figure from the limit. The
+datasheet's table (generated from the same run) adds least, typical and greatest.
 
 | row | limit | worst (corner) | margin | other corners | netlist | status |
 |---|---|---|---|---|---|---|
 | function_tt: calibrates, PRBS7 at 5 Gb/s, bit errors | 0 at tt | 0 (tt) | 0 | - | extracted array | met |
 | function: the same at every corner | 0 | 0 | 0 | 0 / 0 / 0 / 0 | extracted array | met |
 | eye (5 Gb/s, 0.5 pF per pad, ratio of the DC swing) | >= 0.70 | 0.925 (ss_hot) | 0.225 | tt 0.950, ss_cold 0.937, ff_cold 0.962 | extracted array | met |
-| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | 16.2 mW (tt) | 3.8 mW | tt only (printed: ss_cold 13.5, ss_hot 13.8, ff_cold 18.8) | extracted array | met |
+| power (PRBS7 at 5 Gb/s, both rails) | <= 20 mW at tt | 16.22 mW (tt: VDD 15.46, VDDA 0.77) | 3.78 mW | tt only (printed: ss_cold 13.5, ss_hot 13.7, ff_cold 18.8) | extracted array | met |
 | z_up after calibration | 45-55 ohm | 50.82 (ss_cold) | 4.18 | tt 50.04, ss_hot 50.01, ff_cold 49.28 | extracted array | met |
 | z_dn after calibration | 45-55 ohm | 50.56 (ff_cold) | 4.44 | tt 49.73, ss_cold 50.23, ss_hot 49.92 | extracted array | met |
 | swing | >= 0.8 Vppd | 0.866 (ss_cold) | 0.066 | 0.871-0.872 | extracted array | met |
@@ -78,9 +82,11 @@ the limit.
 | cal_code, z_up, z_dn, swing: 8 mismatch seeds at tt | as above | 0 codes; 50.33; 49.80 ohm; 0.863 V | 1; 4.67; 4.80 ohm; 0.063 V | z_up 49.95-50.33, z_dn 49.80-49.91 | extracted array | met |
 | psrr at 1 MHz, both static states | >= 30 dB | 40.6 (ss_hot) | 10.6 dB | tt 46.2, ss_cold 44.0, ff_cold 47.7 | extracted array | met |
 | phase_margin, no load and full load | >= 45 deg | 62.1 (ss_cold) | 17.1 deg | 62.1-80.6 | schematic (regulator alone) | met |
-| logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 | 0 | no corner | Icarus | met |
+| model_eye: 100 \|model - transistors\| / transistors, eye at 5 Gb/s | <= 5 % | 1.99 (ss_cold) | 3.01 % | tt 0.33, ss_hot 1.10, ff_cold 0.56 | model; its own transistor eye on the extracted array | met |
+| logic_bench (failures), logic_reset (unknown outputs) | 0, 0 | 0, 0 (49 cases; 775 samples) | 0 | no corner | Icarus | met |
+| slack_slow, slack_fast (routed logic, 5 % derate, worst of setup and hold) | >= 0 ns | 0.354 (slow), 0.111 (fast) ns, both hold | 0.354, 0.111 ns | flow's own corners | OpenROAD flow, routed | met |
+| route (routing, antenna and DRC violations of the logic) | 0 | 0 | 0 | - | OpenROAD flow, routed | met |
 | eye_8g (stretch) | >= 0.60 | -1.93 (ss_hot, bit errors) | -2.53 | tt 0.715, ff_cold 0.865, ss_cold -1.72 | extracted array | missed, gates nothing |
-| model_eye, slack_slow, slack_fast, route | | not built | | | | pending |
 
 Project rows (signoff/heltra.toml), same run:
 
@@ -89,16 +95,21 @@ Project rows (signoff/heltra.toml), same run:
 | drift_z_up: codes found at 0 C 1.32 V, held at 85 C 1.08 V, and the reverse | 45-55 ohm | 49.29 (ff_cold); range 49.29-50.49 | 4.29 | extracted array | met |
 | drift_z_dn: the same | 45-55 ohm | 52.45 (tt); range 47.79-52.45 | 2.55 | extracted array | met |
 | startup (VDDA first), startup_late (VDD first, RST_N released at VDDA 1.8 V): CAL_DONE, no CAL_ERR | 1, 0 | 1, 0 at every corner (startup_late lands on the second readiness try, 40.2 us after release) | - | extracted array | met |
-| startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702 (ss_cold) to 0.8714 (ff_cold) | 8.9 mV | extracted array | met |
+| startup, startup_late: VDRV settles | 0.8613-0.8787 V | 0.8702 (ss_cold) to 0.8714 (ff_cold) | 7.3 mV | extracted array | met |
 | startup: largest voltage across two terminals of any sg13_hv device | <= 3.3 V | 3.246 V (tt, the error amplifier's XMC4) | 54 mV | extracted array | met |
 | startup_late: the same | <= 3.3 V | 2.996 V (ff_cold) | 0.30 V | extracted array | met |
 | startup, startup_late: largest lv gate voltage in the comparator | <= 1.32 V | 1.004 V (ss_hot) | 0.32 V | extracted array | met |
 
 Other figures of the same run (not rows): top calibrates to codes 18/18 at tt
-(ss_cold 22/21, ss_hot 23/22, ff_cold 14/14), CAL_DONE 14.05 us after the bench's
-reset release; the driver rail ripples 25-46 mVpp while sending (41 at tt; budget
-20 mVpp, pending); with VDDA held at 1.8 V the rail is already at 0.843 V (ss_cold)
-to 0.863 V (ff_cold).
+(ss_cold 22/21, ss_hot 23/22, ff_cold 14/14), CAL_DONE 13.05 us after RST_N's
+release at every corner; the driver rail ripples 25-46 mVpp while sending (41 at tt;
+budget 20 mVpp, pending). The model bench (same run): its own DC search gives the
+same codes as the model's equations at every corner; the model's rail ripple 34-45
+mVpp against its transistor eye's 26-46; comparator noise (an estimate from .noise)
+49-91 uV rms, 0.04-0.08 of a quarter leg; ripple-to-jitter 0.36-1.69 ps pp per mV
+of VDD ripple at 1 MHz. The logic's flow: 585 cells, a 210.9 x 210.9 um block,
+routed in 139 s. `make records` (the model over every code, 1-10 Gb/s and 10 kHz-1
+GHz) is in the datasheet.
 
 **Crossings** (`make crossings`, once, outside CI; doc/crossings.md, generated from
 its run folders): leg, reg, comp, replica, loop and cal at ss_cold, fast and hot at
@@ -108,14 +119,23 @@ low supply, and slow MOS with bcs passives and fast MOS with wcs passives at 0 C
 project-wide simulator option and was run again after the fix (doc/failures.md).
 
 **Planted faults** (each a patch under tests/faults/ that the sign-off applies to a
-copy): cc_digit_dropped, the regulator's C_C drawn 64 x 6.4 um, caught by the
-phase_margin row (the loop bench on a patched tree, four corners: 31.0 deg at
-ss_cold); gate_bus_slot, the leg array's gate risers
-on the wrong bus slots, caught by LVS. Both caught in the CI run above.
+copy; all four caught in the CI run above): cc_digit_dropped, the regulator's C_C
+drawn 64 x 6.4 um, caught by the phase_margin row (31.0 deg at ss_cold);
+pg0_pmos_digit_dropped, the predriver's final PMOS on the base group's PG0 drawn
+3.4 um wide in place of 34 um, caught by the model_eye row at every corner (the
+model, which takes the base group's slowest gate edge as the sources' transition,
+leaves the transistors' eye by 44-149 %; the transistors' eye itself falls from
+0.817 to 0.659 V at ss_hot); pdb_straight_run, the logic loading the replica's PD_B
+from the straight run in place of the average, caught by logic_bench (11 failures);
+these three in signoff/heltra.toml. gate_bus_slot, the leg array's gate risers on
+the wrong bus slots, caught by LVS in signoff/leg_array.toml, where the layout is
+judged.
 
-**Design review**: doc/design_review.rst, with DR1-DR9, R2-1, R2-2 and the review
-of the comparator change (R3-1 open, high: readiness can pass at VDDA 1.9-2.2 V
-while the comparator is still too slow for the search; signoff/pending).
+**Design review**: doc/design_review.rst, with DR1-DR9, R2-1, R2-2, the review of
+the comparator change (R3-1 open, high: readiness can pass at VDDA 1.9-2.2 V while
+the comparator is still too slow for the search; signoff/pending) and the logic
+bench's finds (R4-1, the averaged result floors: within budget; R4-2, the logic's
+side of R3-1). DR1, DR3 and DR6 are covered by the logic bench in the CI run above.
 
 Block benches while designing (`signoff sim signoff/heltra.toml BENCH --corner C`,
 each run alone, not part of the CI run): drv at tt on the extracted array: gate
@@ -131,13 +151,14 @@ offset -0.025 mV, 29.2 uA from VDDA and 8.8 uA from VDRV; 46 nA off. replica
 (38.62, 39.06, 29.50), 4.3-5.4 and 2.7-4.0 mV per leg at the comparator; quarter
 and half legs 0.257-0.260 and 0.505-0.509 legs.
 
-**Run time** (the CI run above, 8 cores, one ngspice thread a run, with other drv
-and top runs on ~2 of the cores meanwhile): `.ci/run` 2219 s (37.0
-min) wall, over the 30 min budget (pending); the leg array's block sign-off 11 s.
-Per run (start of its deck to its log's end): top 7.3-7.9 min (budget 10), cal
-7.1-12.2 min (budget 3: missed, pending), startup 5.5-6.2 min, startup_late
-10.0-10.3 min, top8g 7.4-9.3 min (1.0-1.4 min on the schematic array before),
-drift 2.0-2.7 min, psrr 0.9-1.2 min, loop under 2 s, logic 5 s.
+**Run time** (the CI run above, 8 cores, one ngspice thread a run, nothing else
+running): `.ci/run` 2615 s (43.6 min) wall, over the 30 min budget (pending); the leg
+array's block sign-off 11 s; heltra's spec check 1798 s and its planted faults 750 s
+(the model fault's four model-bench runs). Per run (the run folder's first to last
+file): top 5.7-6.4 min (budget 10), cal 5.1-9.3 min (budget 3: missed, pending),
+startup 4.6-5.0 min, startup_late 9.5-10.6 min, model 4.9-5.2 min, flow 5.0 min,
+top8g 1.5-1.9 min (7.4-9.3 min before its deck carried the extracted array's rshunt
+option), drift 1.5-1.7 min, psrr 0.6-0.8 min, loop under 2 s, logic 0.4 min.
 
 ## Leg array layout
 
@@ -177,5 +198,8 @@ generated from build/signoff/heltra/spec).
 
 The project needs the `signoff` command (`signoff help`): it runs the project's
 benches at every corner and holds each figure to the locked limits. Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. Today it ends SIGNOFF OPEN:
-every failing or missing item is in `signoff/pending`.
+the verdict, and only **SIGNOFF PASS** is signed off. In the CI run above both
+configurations end SIGNOFF PASS. What the sign-off does not gate is still listed in
+`signoff/pending`: the stretch row eye_8g (missed, gates nothing), the architecture's
+budgets and the open design-review finding R3-1; `signoff run --release` was not
+run.
