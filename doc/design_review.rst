@@ -107,8 +107,10 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        whole-circuit transients at reltol 1e-3; the bench clock starts just before
        RST_N is released in the start-up benches
      - README: CI wall time and each bench's run time; the CI run (commit
-       77cc5d7) took 37.0 min, over the 30 min budget, with the cal bench at
-       7.1-12.2 min a run (open, signoff/pending cal_runtime)
+       1f4497d, with the model bench, the flow and four planted faults) took
+       43.6 min, over the 30 min budget, with the cal bench at 5.1-9.3 min a run
+       and the model fault's four model-bench runs at 12.5 min (open,
+       signoff/pending cal_runtime)
    * - R2-1 readiness passes while VDRV is far below 0.87 V
      - slow VDDA ramp, RST_N released at VDDA 1.8 V: VDRV ~0.65 V, the pull-up is
        calibrated with weak gate drive to ~40 ohm
