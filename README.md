@@ -201,5 +201,8 @@ benches at every corner and holds each figure to the locked limits. Its last lin
 the verdict, and only **SIGNOFF PASS** is signed off. In the CI run above both
 configurations end SIGNOFF PASS. What the sign-off does not gate is still listed in
 `signoff/pending`: the stretch row eye_8g (missed, gates nothing), the architecture's
-budgets and the open design-review finding R3-1; `signoff run --release` was not
-run.
+budgets and the open design-review finding R3-1. `signoff run --release` on a clean
+clone at c0bd72e (the code of 1f4497d, docs after it), run once outside CI on
+2026-12-23: heltra SIGNOFF PASS (33 of 33 spec items, 3 of 3 faults, exit 0) and
+leg_array SIGNOFF PASS; the release bars gate none of the open items, which are not
+rows of the specification (the stretch row gates nothing).
