@@ -36,6 +36,7 @@ import eye  # noqa: E402
 import heltra  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = ("k", "tab:blue", "tab:red", "tab:green")   # one a corner, in CORNERS' order
 ARRAYS = {"up_p": "pull-up, TXP", "up_n": "pull-up, TXN", "dn_p": "pull-down, TXP", "dn_n": "pull-down, TXN"}
 SIZE = (6.0, 3.6)
 DPI = 80
@@ -106,6 +107,15 @@ def read_columns(path, need):
     return columns
 
 
+def save(fig, axes, path):
+    """Grid on each axis, then the figure to path at the datasheet's size."""
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+
+
 def plot_eye(spec, out):
     corner = worst_eye_corner(spec / "values.csv")
     folder = spec / "top" / corner
@@ -128,15 +138,12 @@ def plot_eye(spec, out):
     ax.set_title(f"5 Gb/s PRBS7, {corner} (worst eye): height {found['eye_height_v']:.3f} V, "
                  f"{found['eye_ratio']:.3f} of the DC swing\ntransistors, extracted leg array, 0.5 pF per pad",
                  fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "eye_5g.png", dpi=DPI)
-    plt.close(fig)
+    save(fig, (ax,), out / "eye_5g.png")
 
 
 def plot_impedance(spec, out):
     fig, ax = plt.subplots(figsize=SIZE)
-    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+    for corner, colour in zip(CORNERS, COLOURS):
         sweeps = read_sweeps(spec / "cal" / corner / "cal_dc.out")
         for name, style in (("up_p", "-"), ("dn_p", "--")):
             codes, ohms = sweeps[name]
@@ -149,15 +156,12 @@ def plot_impedance(spec, out):
     ax.set_title("Output impedance against code, TXP, 100 ohm load\n"
                  "transistors, extracted leg array (cal bench's DC sweep); grey: 45-55 ohm", fontsize=8)
     ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "impedance_code.png", dpi=DPI)
-    plt.close(fig)
+    save(fig, (ax,), out / "impedance_code.png")
 
 
 def plot_loop(spec, out):
     fig, (ag, ap) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
-    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+    for corner, colour in zip(CORNERS, COLOURS):
         c = read_columns(spec / "loop" / corner / "loop.dat", ("frequency", "tndb", "tnph", "tfdb", "tfph"))
         for load, style in (("n", "-"), ("f", "--")):
             ag.semilogx(c["frequency"], c[f"t{load}db"], style, color=colour, lw=1,
@@ -170,11 +174,7 @@ def plot_loop(spec, out):
     ag.legend(fontsize=6, ncol=2)
     ap.set_ylabel("phase (deg)")
     ap.set_xlabel("frequency (Hz)")
-    for a in (ag, ap):
-        a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "loop_gain.png", dpi=DPI)
-    plt.close(fig)
+    save(fig, (ag, ap), out / "loop_gain.png")
 
 
 def model_params(spec, corner):
@@ -186,7 +186,7 @@ def model_params(spec, corner):
 
 def plot_psrr(spec, out):
     fig, ax = plt.subplots(figsize=SIZE)
-    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+    for corner, colour in zip(CORNERS, COLOURS):
         p = model_params(spec, corner)
         f = np.logspace(4, 10, 300)
         ax.semilogx(f, -20 * np.log10(np.abs(heltra.psrr_gain_at(p, f))), color=colour, lw=1, label=corner)
@@ -197,15 +197,12 @@ def plot_psrr(spec, out):
     ax.set_title("Supply rejection, 1.2 V supply to the driver rail, output static at full current\n"
                  "transistors (model bench's regulator run); dashed: the 30 dB row at 1 MHz", fontsize=8)
     ax.legend(fontsize=6)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "psrr.png", dpi=DPI)
-    plt.close(fig)
+    save(fig, (ax,), out / "psrr.png")
 
 
 def plot_jitter(spec, out):
     fig, ax = plt.subplots(figsize=SIZE)
-    for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green")):
+    for corner, colour in zip(CORNERS, COLOURS):
         p = model_params(spec, corner)
         f = np.logspace(4, 9, 200)
         ax.semilogx(f, heltra.ripple_jitter_ps_per_mv(p, f), color=colour, lw=1, label=corner)
@@ -215,10 +212,7 @@ def plot_jitter(spec, out):
                  "model (parameters from the model bench's block runs)", fontsize=8)
     ax.set_ylim(bottom=0)
     ax.legend(fontsize=6)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "ripple_jitter.png", dpi=DPI)
-    plt.close(fig)
+    save(fig, (ax,), out / "ripple_jitter.png")
 
 
 def main(argv):
