@@ -59,22 +59,21 @@ echo "flow: routed in $(( $(date +%s) - start )) s" >&2
 klayout -b -zz -rd in_gds="$RES/6_final.gds" -rd report_file="$WORK/drc/minimal.lyrdb" \
   -rd densityRules=false -r "$PLATFORM_DIR/drc/sg13g2_minimal.lydrc" \
   > "$WORK/drc/minimal.log" 2>&1 || fail "the flow's DRC deck" build/flow/drc/minimal.log
-# the kit's runner exits 1 on violations too: then its report must hold them
+# the kit's runner (run_drc.py) in one mode: run folder, mode flag, its report, what it
+# checks. It exits 1 on violations too: then its report must hold them
+kit_drc() {
+  local rc=0
+  python3 "$KIT_DRC" --path="$RES/6_final.gds" --topcell=heltra_logic --run_dir="$WORK/drc/$1" \
+    "$2" --mp="$NUM_CORES" > "$WORK/drc/$1.log" 2>&1 || rc=$?
+  if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "<item>" "$3" 2>/dev/null; }; then
+    fail "$4" "build/flow/drc/$1.log"
+  fi
+}
 KIT_RDB="$WORK/drc/kit/6_final_heltra_logic_full.lyrdb"
-rc=0
-python3 "$KIT_DRC" --path="$RES/6_final.gds" --topcell=heltra_logic --run_dir="$WORK/drc/kit" \
-  --no_density --mp="$NUM_CORES" > "$WORK/drc/kit.log" 2>&1 || rc=$?
-if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "<item>" "$KIT_RDB" 2>/dev/null; }; then
-  fail "the kit's DRC" build/flow/drc/kit.log
-fi
+kit_drc kit --no_density "$KIT_RDB" "the kit's DRC"
 # the kit's antenna rules on the GDS, beside the router's own antenna check
 ANT_RDB="$WORK/drc/kit_antenna/6_final_heltra_logic_antenna.lyrdb"
-rc=0
-python3 "$KIT_DRC" --path="$RES/6_final.gds" --topcell=heltra_logic --run_dir="$WORK/drc/kit_antenna" \
-  --antenna_only --mp="$NUM_CORES" > "$WORK/drc/kit_antenna.log" 2>&1 || rc=$?
-if [ "$rc" -ne 0 ] && ! { [ "$rc" -eq 1 ] && grep -q "<item>" "$ANT_RDB" 2>/dev/null; }; then
-  fail "the kit's antenna check" build/flow/drc/kit_antenna.log
-fi
+kit_drc kit_antenna --antenna_only "$ANT_RDB" "the kit's antenna check"
 
 # 3. timing, one library corner at a time
 for corner in slow fast; do
