@@ -449,7 +449,7 @@ class Run:
 
 
 # ---------------------------------------------------------------- the model at this corner
-def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre):
+def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre, noise):
     k_vdd, k_vdrv = slopes({n: 0.5 * (pre[f"delay_rise_{n}"] + pre[f"delay_fall_{n}"])
                             for n in ("nom", "vdd_lo", "vdd_hi", "vdrv_hi")}, vdd, reg["vdrv_v"])
     return {"corner": corner, "temp_c": temp_c, "vdd_v": vdd, "vdrv_v": reg["vdrv_v"],
@@ -457,7 +457,7 @@ def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre)
             "edge_s": pre["edge_s"], "skew_rise_s": pre["skew_rise_s"], "skew_fall_s": pre["skew_fall_s"],
             "delay_rise_s": pre["delay_rise_nom"], "delay_fall_s": pre["delay_fall_nom"],
             "k_vdd_s_per_v": k_vdd, "k_vdrv_s_per_v": k_vdrv,
-            "cmp_noise_vrms": pre["cmp_noise_vrms"], "out_noise_vrms": reg["out_noise_vrms"],
+            "cmp_noise_vrms": noise["cmp_noise_vrms"], "out_noise_vrms": reg["out_noise_vrms"],
             "out_noise_band_hz": BAND[1],
             **curves,
             "zout": {"f": zout["frequency"].tolist(), "re": zout["zre"].tolist(), "im": zout["zim"].tolist()},
@@ -468,7 +468,7 @@ def model_figures(params, codes_t, z_t, eye_t):
     """The model at the parameters' corner and its comparison with the transistor eye."""
     p = heltra.check_params(params)
     op = heltra.operating_point(p)
-    e = heltra.eye(p, UI, op=op)
+    e = heltra.eye(p, UI, bits=eye_bits(), ntail=N_TAIL, op=op)
     steps = [float(heltra.code_step_pct(op["code_up"])), float(heltra.code_step_pct(op["code_dn"]))]
     f1m = 1e6
     noise = heltra.noise_estimates(p, e["eye_v"], op)
@@ -519,12 +519,12 @@ def run(folder):
     reg, zout, psrr = r.regulator(codes)
     legs, curves = r.legs(reg["vdrv_v"])
     pre = r.predriver(codes, reg["vdrv_v"])
-    pre |= r.noise(temp_c)
-    params = params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre)
+    noise = r.noise(temp_c)
+    params = params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre, noise)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     eye_t = r.eye(codes)
     figures = model_figures(params, codes, z_t, eye_t)
-    figures["rppd_noise_est_ratio"] = pre["rppd_noise_ratio"]
+    figures["rppd_noise_est_ratio"] = noise["rppd_noise_ratio"]
     figures["i_load_transistors_ma"] = 1e3 * reg["i_load_a"]
     return figures
 
