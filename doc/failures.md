@@ -280,3 +280,23 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   flow's DRC runs without density rules (the flow's deck with densityRules=false,
   the kit's main deck with --no_density) plus the kit's antenna deck; this is a
   choice, written here, and the chip's fill must meet density at integration.
+- **Model: TXN's source offset by each edge's own skew missed the model_eye row.**
+  Seen in the model bench at ss_cold and ss_hot while the model was built: the
+  model drew 57-59 mVpp of rail ripple against the transistors' 26-30 and its eye
+  fell 6.5 % under theirs. Cause: the rising and falling skews (+21/-28 ps at
+  ss_hot) differ in sign because the pads' rise and fall differ in shape, not
+  because the sources switch at different times. Fix: the sources are offset by
+  the mean of the two (model/heltra.py, common_skew); 0.3-2.0 % at the four
+  corners in the CI run at 1f4497d.
+- **Model bench: a slow gate edge was lost as a failed measure.** Seen with the
+  planted fault (the base group's final PMOS 3.4 um in place of 34 um) at ss_hot,
+  and with a slower DN inverter at tt: the predriver run's 1-bit pulses ended
+  before PG0 reached 80 %, so the measures failed and the bench exited 1, which no
+  fault run counts as a catch. Cause: the stimulus gave each edge only one or two
+  bits. Fix: runs of five bits (benches/model.py, predriver); the healthy design's
+  figures moved by at most 1.1 points of eye error (ss_cold 0.88 -> 1.99 %), and
+  the fault is caught at every corner.
+- **top8g took 7.4-9.3 min a run once the leg array was extracted.** Cause: its
+  deck lacked the extracted array's rshunt option (benches/rshunt.inc), which every
+  other deck holding the array carries. Fix: included; 1.5-1.9 min in the CI run
+  at 1f4497d, the same figures (0.7146 at tt).
