@@ -66,7 +66,11 @@ spec items, 3 of 3 faults), leg_array SIGNOFF PASS. Netlist: every block from it
 schematic except the leg array, which is the extraction of its layout on both
 outputs (signoff reports such a row as "met on the schematic", since the other
 blocks are not drawn). Margin: distance of the worst figure from the limit. The
-datasheet's table (generated from the same run) adds least, typical and greatest.
+datasheet's table (generated from the same run) adds least, typical and greatest. A
+second `.ci/run` on a clean clone at a464043 (three refactors of the plots, the flow
+script and the model bench, meant to keep behaviour) ended the same way: exit 0 in
+2598 s, both configurations SIGNOFF PASS, the same figures (model_eye, eye and
+function compared row by row).
 
 | row | limit | worst (corner) | margin | other corners | netlist | status |
 |---|---|---|---|---|---|---|
