@@ -1,6 +1,6 @@
 Heltra comparator bench: decision time, offset, supply current, device voltages
-* Two comparators, one at each calibration common mode: INN = 0.218 V (step 1,
-* VDRV/4) and INN = 0.435 V (step 2 and readiness, VDRV/2). Inputs through
+* Two comparators, one at each calibration common mode: INN = VDRV/4 (step 1,
+* 0.2175 V) and INN = VDRV/2 (step 2 and readiness, 0.435 V). Inputs through
 * 2.4 kohm, the Thevenin resistance of the replica's VDRV/4 tap (3/4 of one
 * 3.25 kohm divider unit). OUT loaded by an lv inverter (the logic's input
 * buffer). EN from a PWL through a kit inverter; BP from a diode-connected
@@ -15,24 +15,36 @@ Heltra comparator bench: decision time, offset, supply current, device voltages
 * pbv_on_v (the lv load's gate bias while on),
 * vlv_gate_max (largest lv gate voltage in the comparators), vhv_max (largest
 * voltage across two terminals of the hv devices that can see the most).
-* VDRV (the lv stages' rail) is a 0.87 V source, as the regulator holds it.
+* VDRV (the lv stages' rail) is a source at vdrv_nom, as the regulator holds it.
+* A fourth comparator runs the step-2 sequence at VDDA = vdda_low (1.8 V, near
+* where the regulator stops holding its rail) with its own bias diode on that
+* rail: t_dec_low_ns, t_rec_low_ns, i_vdda_low_ua (the speed that readiness
+* relies on at the bottom of a slow VDDA ramp; the design review, R5-2).
 .include ../analog/comparator.sp
+.include benches/vdrv_nom.inc
 
-.param vn1=0.218 vn2=0.435
+.param vn1={vdrv_nom/4} vn2={vdrv_nom/2} vdda_low=1.8
 
 VDDA1 vdda1 0 {vdda}
 VDDA2 vdda2 0 {vdda}
 VDD1  vdd1  0 {vdd}
 VDD2  vdd2  0 {vdd}
-VDRV1 vdrv1 0 0.87
-VDRV2 vdrv2 0 0.87
-VDRVB vdrvb 0 0.87
+VDRV1 vdrv1 0 {vdrv_nom}
+VDRV2 vdrv2 0 {vdrv_nom}
+VDRVB vdrvb 0 {vdrv_nom}
+VDRV4 vdrv4 0 {vdrv_nom}
+VDDA4 vdda4 0 {vdda_low}
+VDDA4B vdda4b 0 {vdda_low}
+VDD4  vdd4  0 {vdd}
 VDDB  vddb  0 {vdd}
 VDDAB vddab 0 {vdda}
 
 * bias: diode-connected reference device with a 10 uA bench sink
 XMB  bp bp vddab vddab sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 IB   bp 0 10u
+* the low-VDDA copy's own reference diode and sink
+XMB4 bp4 bp4 vdda4b vdda4b sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+IB4  bp4 0 10u
 
 * EN: PWL (inverted) through a kit inverter
 VENS ens 0 PWL(0 {vdd} 1u {vdd} 1.05u 0)
@@ -64,12 +76,18 @@ RP3 vp3 inp3 2.4k
 RN3 vnn1 inn3 2.4k
 XC3 inp3 inn3 en3 out3 vddab vddb vdrvb 0 bp comparator
 XC2 inp2 inn2 en out2 vdda2 vdd2 vdrv2 0 bp comparator
+* low-VDDA copy: the step-2 inputs through their own 2.4 kohm
+RP4 vp2 inp4 2.4k
+RN4 vnn2 inn4 2.4k
+XC4 inp4 inn4 en out4 vdda4 vdd4 vdrv4 0 bp4 comparator
 
 * load: the logic's input inverter
 XML1N o1b out1 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML1P o1b out1 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML2N o2b out2 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4N o4b out4 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4P o4b out4 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 
 
@@ -85,6 +103,13 @@ XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .meas tran tf2  trig at=8.0005u targ v(out2) val='vdd/2' fall=1 td=8u
 .meas tran t_dec_ns param='1e9*max(max(tu1,td1),max(tu2,td2))'
 .meas tran t_rec_ns param='1e9*max(max(tr1,tf1),max(tr2,tf2))'
+* the same at VDDA = vdda_low (step-2 common mode)
+.meas tran tu4  trig at=3.0005u targ v(out4) val='vdd/2' rise=1 td=3u
+.meas tran td4  trig at=4.0005u targ v(out4) val='vdd/2' fall=1 td=4u
+.meas tran tr4  trig at=6.0005u targ v(out4) val='vdd/2' rise=1 td=6u
+.meas tran tf4  trig at=8.0005u targ v(out4) val='vdd/2' fall=1 td=8u
+.meas tran t_dec_low_ns param='1e9*max(tu4,td4)'
+.meas tran t_rec_low_ns param='1e9*max(tr4,tf4)'
 
 * offset: input at the trip points of the slow ramps, both directions
 .meas tran up1 find v(inp1) when v(out1)='vdd/2' rise=1 td=9u
@@ -108,7 +133,9 @@ XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .meas tran i_vdda_ua param='-1e6*min(ia1,ia2)'
 .meas tran i_vdd_ua param='-1e6*min(iv1,iv2)'
 .meas tran i_vdrv_ua param='-1e6*min(ir1,ir2)'
+.meas tran ia4 avg i(VDDA4) from=2u to=3u
 .meas tran i_off_na param='-1e9*(io1+io2+io3)'
+.meas tran i_vdda_low_ua param='-1e6*ia4'
 .meas tran p1_off_v avg v(xc1.p1) from=0.5u to=1u
 .meas tran pbv_on_v avg v(xc1.pbv) from=2u to=3u
 
@@ -125,7 +152,7 @@ XML2P o2b out2 vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .meas tran g8 min v(xc1.x3)
 .meas tran g9 min v(xc2.x2)
 .meas tran g10 min v(xc2.x3)
-.meas tran vlv_gate_max param='max(max(max(g1,g2),max(g3,g4)),max(max(g5,g6),0.87-min(min(g7,g8),min(g9,g10))))'
+.meas tran vlv_gate_max param='max(max(max(g1,g2),max(g3,g4)),max(max(g5,g6),vdrv_nom-min(min(g7,g8),min(g9,g10))))'
 
 * (measurement only: behavioural difference probes, no load on the circuit)
 Bh1 sh1 0 V='v(vdda1)-v(xc1.ctl)'
@@ -177,7 +204,7 @@ let gain1_db = 20*log10(noise1.g1)
 print noise_uv gain1_db
 delete all
 save v(out1) v(out2) v(inp1) v(inp2) v(en) i(VDDA1) i(VDD1) i(VDDA2) i(VDD2)
-save i(VDRV1) i(VDRV2)
+save i(VDRV1) i(VDRV2) v(out4) i(VDDA4)
 save v(xc1.x2) v(xc1.x3) v(xc1.pbv)
 save v(xc2.x2) v(xc2.x3) v(xc2.pbv)
 save v(xc1.p2) v(xc1.p1) v(xc1.ctl) v(xc1.out1) v(sh1) v(sh2) v(sh3) v(sh4) v(sh6) v(sh8) v(sh9) v(sh10) v(sh11) v(sh12) v(sh13) v(sh15)

@@ -300,3 +300,42 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   deck lacked the extracted array's rshunt option (benches/rshunt.inc), which every
   other deck holding the array carries. Fix: included; 1.5-1.9 min in the CI run
   at 1f4497d, the same figures (0.7146 at tt).
+- **Comparator: lv gates at 1.35 V in the start-up benches at ff_cold.** Cause: the
+  first cut ran the lv inverters and the second stage's load on VDD (1.32 V at
+  ff_cold): each CMOS edge's Miller overshoot, EN's buffer overshoot and X2's kick
+  when its off clamp let go passed VDD. Fix: every lv device runs on VDRV (0.87
+  V) and VDD-level nodes meet hv gates only; largest lv gate voltage 0.94-0.96 V
+  (comp bench) and 1.00 V (start-up benches, ff_cold).
+- **Comparator: 3.6 V on an NMOS at CTL in the start-up benches at ff_cold.**
+  Cause: the first cut's CTL diode was an hv NMOS, whose drain faced its bulk at
+  the substrate with CTL at VDDA when off. Fix: an hv PMOS diode in its own well
+  (XMPD); no NMOS touches CTL.
+- **Comparator: P1 floated above the NMOS rating when off.** Cause: with only
+  leakage below it, P1 rose to VDDA less a leakage-level VSG, and followed the
+  clamps' gate charge to 3.87 V as VDD ramped after VDDA (ff_cold). Fix: a bleed
+  PMOS at BP (XMBL) and ~50 fF of hv NMOS gate on P1 (XMCP1); a cmim there made
+  the op fall back to source stepping through its series resistor.
+- **Comparator: the op with EN low fell back to source stepping.** Seen in a deck
+  with the regulator and two leg arrays at tt, ss_hot and ff_cold. Cause: TAIL,
+  D1, OUT1, NBV, TC and BC had no device holding them when off. Fix: the off-state
+  clamps (ENB- and P1-gated NMOS). Without the tail and bias cascodes (XMTC,
+  XMBC) the tail saw 3.3 V (3.5 V the bias branch) as VA stepped to VDDA at
+  turn-on at ff_cold; with them <= 2.9 V.
+- **Comparator: X2 rose 0.15 V above its rail at ff_cold when OUT1 jumped at
+  turn-on.** Cause: OUT1's gate-drain kick through the common-source device. Fix:
+  an hv cascode with its gate at VDD (XM5C). A cmim from PBV to VDRV stopped the
+  start-up bench at ff_cold with "timestep too small" at an X2 edge; not used.
+- **Comparator: slow at low VDDA, so readiness could pass while it still decided
+  3 mV wrong at the 200 ns sample (the design review, R5-2).** Seen in the comp
+  bench (--at vdda): a +-3 mV decision after 100 mV the other way took 540, 260
+  and 71 ns at VDDA 1.9, 2.0 and 3.0 V at ss_cold (tt: 483, 256, 72 ns), the
+  tail starved to 4-6 uA. Cause: the tail and bias-branch cascodes had their
+  gates at VDD, so TC and BC sat at VDD + VSG and squeezed the tail (gate at BP,
+  VSD(sat) ~0.65 V) as VDDA fell; the switch's gate CTL stopped at P1 + 1.13 V.
+  Fix: cascode gates at BP (referred to VDDA); the tail biased from its own
+  diode at 1 uA/um (XMPT, 5 uA from the NBV mirror; VSD(sat) ~0.2 V); a wider CTL
+  diode and switch (w 4 and 16 um). Now 64-74 ns at 1.9 V and 1.8 V, 62-69 ns at
+  the corners' own VDDA (comp bench, schematic, four corners); VDDA current
+  39-42 uA (was 28-30), off current 46-125 nA (was 23-76). A switch of w 16 um
+  with a CTL diode of w 10 um stopped the comp bench at ff_cold with "timestep
+  too small" at turn-on (w 12 or a w 4 diode ran through); w 4 and 16 kept.
