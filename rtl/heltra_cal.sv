@@ -1,33 +1,4 @@
-// heltra_cal: Heltra start-up calibration (readiness check, quarter-leg SAR
-// searches, comparator synchroniser, sequence, code registers, errors).
-//
-// Clock: cal_clk, 10 MHz. Reset: rst_n, asserted asynchronously, released
-// synchronously (two-flop reset synchroniser). While reset is low every output
-// is 0: replica and comparator off, cal_done and cal_err low.
-//
-// Sequence after release ("Heltra architecture", section "Calibration sequence"):
-//   READY  four decisions, each must say "P above N" (the swapped ones are
-//          inverted here): sel 00 straight, 00 swapped, 01 straight, 01
-//          swapped. One wrong: wait WAIT_CYCLES and try again; after TRIES
-//          failed tries cal_err goes high and stays (cal_done low).
-//   STEP1  ena = 1, sel 10 (P = V(RREF), N = VDRV/4): 7-bit SAR on cd,
-//          straight then swapped, q_dn = (a + b + 1) >> 1 (quarter legs).
-//   STEP2  enb = 1, sel 11 (P = VDRV/2, N = M), cd held at q_dn: 7-bit SAR
-//          on cu, straight then swapped, q_up = (a + b + 1) >> 1.
-//   DONE   code_n = round(q_dn / 4), code_p = round(q_up / 4), clamped to
-//          0..31; cal_done = 1; cal_err = 1 if any of the four searches ended
-//          at an end of the range (0 or 127), which includes q = 0 or 127;
-//          ena, enb, cmpen off. Only a new reset recalibrates.
-// In both steps a decision of 1 (after un-swapping) means "add legs": the
-// trial bit is kept.
-//
-// One comparison takes CMP_CYCLES clock cycles: the trial is registered at
-// edge E0, the first synchroniser flop samples cmp at E1, E2, ... and the
-// decision at edge E(CMP_CYCLES) uses the second flop, i.e. cmp as sampled at
-// E(CMP_CYCLES - 2). With 4 cycles the comparator and the replica have two
-// cycles (200 ns at 10 MHz) from the trial to that sample. CMP_CYCLES is a
-// parameter only so that the test can show what fewer cycles do; the product
-// uses 4.
+// heltra_cal: Heltra start-up calibration (the architecture, Calibration sequence).
 `timescale 1ns / 1ps
 
 module heltra_cal #(
@@ -40,7 +11,7 @@ module heltra_cal #(
     input  logic       cmp,       // comparator decision, asynchronous
     output logic       cal_done,
     output logic       cal_err,
-    output logic       ena,       // replica PD_A on (step 1)
+    output logic       ena,       // replica PD_A on (readiness, step 1)
     output logic       enb,       // replica PU_B and PD_B on (step 2)
     output logic [1:0] sel,       // comparator input select
     output logic       swap,      // comparator inputs exchanged
@@ -51,14 +22,15 @@ module heltra_cal #(
     output logic [4:0] code_n     // main pull-down code
 );
 
-    // ---------------- reset synchroniser ----------------
+    // reset synchroniser: asserted asynchronously, released on the clock
     logic [1:0] rst_sync;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
     wire rst_int_n = rst_sync[1];
 
-    // ---------------- comparator synchroniser ----------------
+    // comparator synchroniser: the decision at the last cycle of a comparison
+    // is cmp as sampled CMP_CYCLES - 2 edges after the trial was registered
     logic cmp_s1, cmp_s2;
     always_ff @(posedge clk or negedge rst_int_n)
         if (!rst_int_n) {cmp_s2, cmp_s1} <= 2'b00;
@@ -67,7 +39,7 @@ module heltra_cal #(
     // decision for the trial now applied: 1 = "P above N" (add legs)
     wire decision = cmp_s2 ^ swap;
 
-    // ---------------- sequence ----------------
+    // sequence: readiness, step 1 (cd), step 2 (cu), done or fail
     typedef enum logic [2:0] {S_READY, S_WAIT, S_STEP1, S_STEP2, S_DONE, S_FAIL} state_t;
     state_t state;
 
@@ -83,7 +55,6 @@ module heltra_cal #(
     logic [6:0]    trial;     // SAR register (code under test)
     logic [6:0]    bitmask;   // SAR bit under test
     logic [6:0]    run_a;     // straight search result of the current step
-    logic [6:0]    q_dn;      // step-1 result, quarter legs
     logic          end_hit;   // a search ended at 0 or 127
 
     wire last_phase = (phase == PW'(CMP_CYCLES - 1));
@@ -91,10 +62,9 @@ module heltra_cal #(
     // the SAR register after this comparison's decision
     wire [6:0] trial_kept = decision ? trial : (trial & ~bitmask);
     wire       sar_last   = bitmask[0];
-    wire [6:0] run_result = trial_kept;
-    wire       run_end    = (run_result == 7'd0) || (run_result == 7'd127);
+    wire       run_end    = (trial_kept == 7'd0) || (trial_kept == 7'd127);
     // average of the straight and swapped results plus half an LSB
-    wire [7:0] avg_sum    = {1'b0, run_a} + {1'b0, run_result} + 8'd1;
+    wire [7:0] avg_sum    = {1'b0, run_a} + {1'b0, trial_kept} + 8'd1;
     wire [6:0] q_avg      = avg_sum[7:1];
 
     // nearest whole leg of a quarter-leg count, clamped to 31
@@ -115,7 +85,6 @@ module heltra_cal #(
             trial    <= 7'd0;
             bitmask  <= 7'd0;
             run_a    <= 7'd0;
-            q_dn     <= 7'd0;
             end_hit  <= 1'b0;
             cal_done <= 1'b0;
             cal_err  <= 1'b0;
@@ -130,13 +99,17 @@ module heltra_cal #(
             code_n   <= 5'd0;
         end else begin
             case (state)
-                // readiness: decisions {sel0, swap} = 00, 01, 10, 11 in turn
+                // readiness: decisions {sel0, swap} = 00, 01, 10, 11 in turn,
+                // each "P above N" after un-swapping; sel 01 (VDRV/2 against
+                // 0.48 VREF) is decided with step 1's load on the rail (PD_A
+                // on RREF at the mid code), which stays on through the retries
                 S_READY: begin
                     if (!cmpen) begin
-                        // first cycle after release: power the comparator and
-                        // the readiness divider; decision 0 (sel 00, straight)
-                        // is applied from here
+                        // first cycle after release: comparator, readiness
+                        // divider and the replica's load on
                         cmpen <= 1'b1;
+                        ena   <= 1'b1;
+                        cd    <= 7'b1000000;
                         phase <= '0;
                     end else begin
                         phase <= last_phase ? '0 : phase + 1'b1;
@@ -149,17 +122,18 @@ module heltra_cal #(
                             end else if (rd_ok & decision) begin
                                 // ready: step 1, straight run, first trial
                                 state   <= S_STEP1;
-                                ena     <= 1'b1;
                                 sel     <= 2'b10;
                                 swap    <= 1'b0;
                                 trial   <= 7'b1000000;
                                 bitmask <= 7'b1000000;
                                 cd      <= 7'b1000000;
                             end else if (tries == TW'(TRIES - 1)) begin
-                                // never ready: give up, comparator off
+                                // never ready: give up, comparator and load off
                                 state   <= S_FAIL;
                                 cal_err <= 1'b1;
                                 cmpen   <= 1'b0;
+                                ena     <= 1'b0;
+                                cd      <= 7'd0;
                                 sel     <= 2'b00;
                                 swap    <= 1'b0;
                             end else begin
@@ -181,7 +155,8 @@ module heltra_cal #(
                         phase  <= '0;
                     end
                 end
-                // the two searches: step 1 on cd, step 2 on cu
+                // the searches: step 1 on cd, step 2 on cu; a decision of 1
+                // (after un-swapping) keeps the trial bit ("add legs")
                 S_STEP1, S_STEP2: begin
                     phase <= last_phase ? '0 : phase + 1'b1;
                     if (last_phase) begin
@@ -195,15 +170,14 @@ module heltra_cal #(
                             end_hit <= end_hit | run_end;
                             if (!swap) begin
                                 // straight run done: keep it, start the swapped run
-                                run_a   <= run_result;
+                                run_a   <= trial_kept;
                                 swap    <= 1'b1;
                                 trial   <= 7'b1000000;
                                 bitmask <= 7'b1000000;
                                 if (state == S_STEP1) cd <= 7'b1000000;
                                 else                  cu <= 7'b1000000;
                             end else if (state == S_STEP1) begin
-                                // step 1 done: PD_B keeps q_dn, step 2 starts
-                                q_dn    <= q_avg;
+                                // step 1 done: PD_B keeps the result in cd, step 2 starts
                                 cd      <= q_avg;
                                 code_n  <= round_legs(q_avg);
                                 state   <= S_STEP2;

@@ -18,10 +18,13 @@
 // each checked against the model's best code of each array and the quantisation
 // bound of each step; range ends; comparators stuck low and high, and stuck
 // after readiness; a late comparator and a slow VDRV ramp (late readiness); a
-// reset in step 1 and in step 2; RST_N after CAL_DONE with new targets; TX_EN
-// toggling during and after calibration; the comparison length (DR3): a copy
-// built with 2 cycles per comparison must be seen deciding on the previous
-// trial's value. The reset test is its own bench (tb_reset.sv).
+// rail that sags under the replica's load during a slow VDDA ramp (readiness
+// B must be decided loaded, the design review R5-2); a reset in step 1 and in
+// step 2; RST_N after CAL_DONE with new targets; TX_EN toggling during and
+// after calibration; the comparison length (DR3): a copy built with 2 cycles
+// per comparison must be seen deciding on the previous trial's value; CAL_CLK
+// at its maximum, 20 MHz, with the comparator and replica at their slowest
+// (R5-5). The reset test is its own bench (tb_reset.sv).
 //
 // Prints each case as "ok" or "FAIL" with the reason, the failed cases again
 // as "miss:" lines, "failures = N", and closes with "N passed, N failed". A
@@ -48,7 +51,12 @@ module replica_cmp_model #(
     real    r_dn     = 50.0 * 34.95;  // unit pull-down leg at the driven low level, ohm
     real    r_up     = 50.0 * 34.95;  // unit pull-up leg at the driven high level, ohm
     real    vos      = 0.0;           // comparator input offset, V (either sign)
-    real    vdrv     = 0.87;          // driver rail, V
+    real    vdrv     = 0.87;          // driver rail with no load (open circuit), V
+    // the rail's output resistance, ohm: 0 while the regulator holds it; at
+    // VDDA 1.8-1.9 V its pass device runs out of headroom and the rail sags
+    // under the replica's load (the design review, R5-2: 0.863 -> 0.833 V at
+    // 1.9 V and 0.845 -> 0.786 V at 1.8 V with PD_A on RREF at the mid code)
+    real    r_rail   = 0.0;
     real    vref     = 0.87;          // regulator reference, V
     real    delay_ns = 150.0;         // comparator analog delay (the comp bench
                                       // decides in 49-55 ns at the four corners)
@@ -77,19 +85,25 @@ module replica_cmp_model #(
     task automatic pn(input logic [1:0] s, input logic e_a, input logic e_b,
                       input logic [6:0] c_d, input logic [6:0] c_u,
                       output real p, output real n);
-        real ra, ru, rb, i_t, y, z;
+        real ra, ru, rb, i_t, y, z, vr, r_load;
+        // the rail under the copy that is on: PD_A from VDRV through R_REF, or
+        // PU_B, R_T and PD_B in series; VDRV = open rail x R_load / (R_load + r_rail)
+        ra = r_dn / legs(c_d);
+        ru = r_up / legs(c_u);
+        rb = r_dn / legs(c_d);
+        r_load = e_a ? R_REF + ra : (e_b ? ru + R_T + rb : 0.0);
+        vr = (r_load > 0.0) ? vdrv * r_load / (r_load + r_rail) : vdrv;
         case (s)
             // readiness A: P = VDRV/2, N = VDRV/4 (reference divider taps)
-            2'b00: begin p = vdrv / 2.0; n = vdrv / 4.0; end
+            2'b00: begin p = vr / 2.0; n = vr / 4.0; end
             // readiness B: P = VDRV/2, N = 0.48 VREF (readiness divider)
-            2'b01: begin p = vdrv / 2.0; n = 0.48 * vref; end
+            2'b01: begin p = vr / 2.0; n = 0.48 * vref; end
             // step 1: PD_A on R_REF from VDRV, R_A = R_dn / n_d,
             // INP = V(RREF) = VDRV R_A / (R_A + R_REF), INN = VDRV/4;
             // one more leg lowers INP. PD_A off: RREF sits at VDRV.
             2'b10: begin
-                ra   = r_dn / legs(c_d);
-                p = e_a ? vdrv * ra / (ra + R_REF) : vdrv;
-                n = vdrv / 4.0;
+                p = e_a ? vr * ra / (ra + R_REF) : vr;
+                n = vr / 4.0;
             end
             // step 2: PU_B (R_U = R_up / n_u), R_T, PD_B (R_B = R_dn / n_b, n_b
             // from cd, which holds the step-1 result) in series from VDRV to
@@ -97,12 +111,10 @@ module replica_cmp_model #(
             // INP = VDRV/2, INN = M = (Y + Z)/2; one more pull-up leg raises M.
             // Copies off: Y and Z float, M is taken as 0 V.
             default: begin
-                ru   = r_up / legs(c_u);
-                rb   = r_dn / legs(c_d);
-                i_t  = vdrv / (ru + R_T + rb);
-                y    = vdrv - i_t * ru;
+                i_t  = vr / (ru + R_T + rb);
+                y    = vr - i_t * ru;
                 z    = i_t * rb;
-                p = vdrv / 2.0;
+                p = vr / 2.0;
                 n = e_b ? (y + z) / 2.0 : 0.0;
             end
         endcase
@@ -132,14 +144,17 @@ endmodule
 
 
 module tb_heltra_cal;
-    localparam real T_CLK = 100.0;   // 10 MHz CAL_CLK
+    // CAL_CLK period, ns: 100 (10 MHz) in every case but the maximum-frequency one
+    real t_clk = 100.0;
+    // the comparator's analog delay in the cases, ns (set_case)
+    real cmp_delay = 150.0;
     localparam real R_REF = 150.0;
     localparam real R_T   = 100.0;
 
     logic clk = 1'b0, rst_n = 1'b0, tx_en = 1'b0;
     wire  cmp4, cmp2;
     wire [43:0] o4, o2;
-    always #(T_CLK / 2) clk = ~clk;
+    always #(t_clk / 2) clk = ~clk;
 
     // the product (4 cycles per comparison) and a 2-cycle copy (DR3)
     heltra_logic #(.CMP_CYCLES(4)) dut  (.i({clk, rst_n, tx_en, cmp4}), .o_hi(o4[43:32]), .o_lo(o4[31:0]));
@@ -252,6 +267,15 @@ module tb_heltra_cal;
     integer early_en = 0;
     always @(o4) #0.001 if (rst_n === 1'b1 && cal_done !== 1'b1 && (enp !== 6'd0 || enn !== 6'd0)) early_en++;
 
+    // ---- readiness B (sel 01) is decided with PD_A on RREF at the mid code ----
+    integer rdb_dec = 0, rdb_unloaded = 0;
+    always @(posedge clk)
+        if (rst_n === 1'b1 && dut.u_cal.state == 3'd0 && dut.u_cal.last_phase && o4[36] === 1'b1 &&
+            o4[39:38] === 2'b01) begin
+            rdb_dec++;
+            if (o4[41] !== 1'b1 || o4[35:29] !== 7'd64) rdb_unloaded++;
+        end
+
     // enables after CAL_DONE show only 0 or {code, 1} (checked at every change)
     integer glitch = 0;
     always @(enp or enn) #0.001
@@ -277,12 +301,38 @@ module tb_heltra_cal;
         m4.vos = vos; m2.vos = vos;
         m4.stuck = stuck; m2.stuck = stuck;
         m4.vdrv = 0.87; m2.vdrv = 0.87;
+        m4.r_rail = 0.0; m2.r_rail = 0.0;
+        m4.delay_ns = cmp_delay; m2.delay_ns = cmp_delay;
     endtask
+
+    // the rail during a slow VDDA ramp: open rail and output resistance against
+    // VDDA, linear between the points (design review, R5-2: 0.845 V and 15.4
+    // ohm at 1.8 V, 0.863 V and 7.37 ohm at 1.9 V, the resistance from the
+    // loaded rails 0.786 and 0.833 V with PD_A at the mid code; taken as held,
+    // 0.87 V and 0 ohm, from 2.0 V)
+    real vdda_m = 0.0;
+    task automatic set_vdda(input real v);
+        real f, vo, rr;
+        if (v <= 1.8) begin vo = 0.845; rr = 15.4; end
+        else if (v <= 1.9) begin f = (v - 1.8) / 0.1; vo = 0.845 + f * 0.018; rr = 15.4 - f * 8.03; end
+        else if (v <= 2.0) begin f = (v - 1.9) / 0.1; vo = 0.863 + f * 0.007; rr = 7.37 - f * 7.37; end
+        else begin vo = 0.87; rr = 0.0; end
+        vdda_m = v;
+        m4.vdrv = vo; m2.vdrv = vo;
+        m4.r_rail = rr; m2.r_rail = rr;
+    endtask
+    // the VDDA and the loaded rail (PD_A at the mid code) when step 1 starts
+    real vdda_step1 = 0.0, rail_step1 = 0.0, open_step1 = 0.0;
+    always @(o4[39:38]) if (o4[39:38] === 2'b10 && vdda_m > 0.0 && vdda_step1 == 0.0) begin
+        vdda_step1 = vdda_m;
+        open_step1 = m4.vdrv;
+        rail_step1 = m4.vdrv * (R_REF + m4.r_dn / 32.0) / (R_REF + m4.r_dn / 32.0 + m4.r_rail);
+    end
 
     task automatic reset_pulse();
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
-        #(T_CLK / 4) rst_n = 1'b1;
+        #(t_clk / 4) rst_n = 1'b1;
     endtask
 
     // wait for CAL_DONE or CAL_ERR, at most max_us
@@ -297,15 +347,15 @@ module tb_heltra_cal;
         repeat (4) @(posedge clk);   // let ctrl register the enables
     endtask
 
-    // wait until output bit o[b] is 1, at most max_us; a time-out is a failure
-    // of the calling case (seen = 0)
-    task automatic wait_bit(input integer b, input real max_us, output bit seen);
+    // wait until the comparator select is sel (2'b10: step 1 running, 2'b11:
+    // step 2), at most max_us; a time-out is a failure of the calling case
+    task automatic wait_sel(input logic [1:0] sel, input real max_us, output bit seen);
         real t0;
         t0 = $realtime;
-        seen = (o4[b] === 1'b1);
+        seen = (o4[39:38] === sel);
         while (!seen && ($realtime - t0) < max_us * 1000.0) begin
             #10;
-            seen = (o4[b] === 1'b1);
+            seen = (o4[39:38] === sel);
         end
     endtask
 
@@ -397,6 +447,18 @@ module tb_heltra_cal;
                          (p0 - n0) * 1e3, (p1 - n1) * 1e3),
                (p0 - n0) > 17.39e-3 && (p0 - n0) < 17.41e-3 && (p1 - n1) < -17.59e-3 && (p1 - n1) > -17.61e-3,
                "readiness B does not give the known answers");
+        // the rail under the replica's load: open rail 0.863 V, 7.5 ohm, PD_A at
+        // cd 64 (32 legs of 1700 ohm = 53.125 ohm, plus R_REF): VDRV 0.83227 V,
+        // readiness B -1.465 mV (unloaded +13.90 mV); known from the same
+        // equations in Python
+        mk.vdrv = 0.863; mk.r_rail = 7.5;
+        mk.pn(2'b01, 1'b1, 1'b0, 7'd64, 7'd0, p0, n0);
+        mk.pn(2'b01, 1'b0, 1'b0, 7'd64, 7'd0, p1, n1);
+        mk.vdrv = 0.87; mk.r_rail = 0.0;
+        report($sformatf("model, readiness B on a sagging rail: P - N %+.3f mV loaded, %+.2f mV unloaded (known -1.465, +13.90)",
+                         (p0 - n0) * 1e3, (p1 - n1) * 1e3),
+               (p0 - n0) < -1.460e-3 && (p0 - n0) > -1.470e-3 && (p1 - n1) > 13.89e-3 && (p1 - n1) < 13.91e-3,
+               "the loaded rail does not give the known answers");
         ok = best_code(50.0 * 27.48) == 11 && best_code(50.0 * 27.495) == 12 && best_code(1700.0) == 18 &&
              best_code(750.0) == 0 && best_code(2450.0) == 31;
         report($sformatf("best code: %0d %0d %0d %0d %0d for 27.48, 27.495, 34, 15, 49 legs (known 11 12 18 0 31)",
@@ -436,7 +498,7 @@ module tb_heltra_cal;
     bit     ended, ok2, seen;
     real    t_rel, t_err;
     string  why;
-    integer tries_seen, flips, bad, early0;
+    integer tries_seen, flips, bad, early0, dec0, wrong0;
 
     // watchdog: the whole bench takes under 10 ms of simulated time
     initial begin
@@ -448,7 +510,7 @@ module tb_heltra_cal;
     initial begin
         model_checks();
         set_case(34.95, 34.95, 0.0, -1);
-        #(T_CLK * 2.25) rst_n = 1'b1;
+        #(t_clk * 2.25) rst_n = 1'b1;
         wait_end(200.0, ended);
 
         // ---------------- targets across the range (DR1, DR2) ----------------
@@ -517,7 +579,7 @@ module tb_heltra_cal;
             set_case(34.95, 34.95, 0.0, -1);
             tx_en = 1'b1;
             reset_pulse();
-            wait_bit(41, 200.0, seen);
+            wait_sel(2'b10, 200.0, seen);
             m4.stuck = s;
             wait_end(200.0, ended);
             report($sformatf("comparator stuck %s after readiness: done %b err %b q_dn %0d",
@@ -553,7 +615,7 @@ module tb_heltra_cal;
         set_case(20.30, 20.30, 2e-3, -1);
         tx_en = 1'b1;
         reset_pulse();
-        wait_bit(41, 200.0, seen);         // step 1 running
+        wait_sel(2'b10, 200.0, seen);         // step 1 running
         repeat (9) @(posedge clk);
         set_case(44.60, 34.95, -2e-3, -1);  // new targets: the result must be the new one
         rst_n = 1'b0;
@@ -562,7 +624,7 @@ module tb_heltra_cal;
         if (seen) why = $sformatf("outputs %h during reset", o4);
         else      why = "step 1 never started";
         repeat (3) @(posedge clk);
-        #(T_CLK / 4) rst_n = 1'b1;
+        #(t_clk / 4) rst_n = 1'b1;
         wait_end(200.0, ended);
         check_result("reset in step 1, outputs 0 in reset, new targets", 1'b1,
                      seen && ok2, why);
@@ -570,7 +632,7 @@ module tb_heltra_cal;
         // reset in step 2
         set_case(34.95, 34.95, 2e-3, -1);
         reset_pulse();
-        wait_bit(40, 200.0, seen);         // step 2 running
+        wait_sel(2'b11, 200.0, seen);         // step 2 running
         repeat (13) @(posedge clk);
         set_case(20.30, 34.95, 0.0, -1);
         reset_pulse();
@@ -593,7 +655,7 @@ module tb_heltra_cal;
         repeat (3) @(posedge clk);
         tx_flips = 0;
         tx_toggle = 1;
-        #(T_CLK / 4) rst_n = 1'b1;
+        #(t_clk / 4) rst_n = 1'b1;
         wait_end(200.0, ended);
         tx_toggle = 0;
         flips = tx_flips;
@@ -620,6 +682,58 @@ module tb_heltra_cal;
         report($sformatf("TX_EN after CAL_DONE: 12 changes, the enables follow within three clock edges with code_p %0d code_n %0d, no other value", code_p, code_n),
                bad == 0 && glitch == 0 && cal_done === 1'b1,
                $sformatf("%0d of 12 changes not followed, %0d changes to another value", bad, glitch));
+
+        // ---------------- the rail under load at low VDDA (R5-2) ----------------
+        // VDDA ramps 1.80 -> 2.10 V in 1.5 ms with RST_N released at its foot:
+        // the open rail is above 0.96 VREF from the start, the loaded one only
+        // from ~1.91 V. Readiness B must hold the search until the loaded rail
+        // is there (an unloaded check passed at 1.80 V with the rail at 0.786 V
+        // under step 1's load).
+        set_case(34.95, 34.60, 0.0, -1);
+        set_vdda(1.8);
+        vdda_step1 = 0.0;
+        tx_en = 1'b1;
+        reset_pulse();
+        for (int k = 1; k <= 1500; k++) #(1000.0) set_vdda(1.8 + 0.3 * k / 1500.0);
+        wait_end(2500.0, ended);
+        check_result($sformatf("rail under load, VDDA ramp 1.8-2.1 V: step 1 at VDDA %.3f V, rail %.4f V loaded (%.4f V open)",
+                               vdda_step1, rail_step1, open_step1), 1'b1,
+                     vdda_step1 > 1.9 && rail_step1 > 0.96 * 0.87 - 1.0e-3,
+                     "step 1 started before the loaded rail reached 0.96 VREF");
+        vdda_m = 0.0;
+        report($sformatf("readiness B decided with PD_A on RREF at the mid code in every try (%0d decisions)", rdb_dec),
+               rdb_dec > 0 && rdb_unloaded == 0, $sformatf("%0d of %0d readiness-B decisions unloaded", rdb_unloaded, rdb_dec));
+
+        // ---------------- CAL_CLK at its maximum, 20 MHz (R5-5) ----------------
+        // two cycles (100 ns) from a trial to its sample hold the comparator's
+        // slowest decision after 100 mV the other way (74 ns: comp bench, VDDA
+        // 1.8 V, ss_cold and ss_hot), the replica's settling (~12 ns) and the
+        // buffers, gate drivers and receiver (~4 ns): a 90 ns delay here
+        t_clk = 50.0;
+        cmp_delay = 90.0;
+        repeat (4) @(posedge clk);
+        dec0 = dec4; wrong0 = wrong4;
+        count_dec = 1;
+        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 34.95, 34.60,  2.0e-3);
+        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 20.30, 21.55, -2.0e-3);
+        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 44.60, 42.35, -1.5e-3);
+        count_dec = 0;
+        report($sformatf("CAL_CLK 20 MHz: every clear decision took its own trial (%0d decisions)", dec4 - dec0),
+               wrong4 == wrong0 && dec4 > dec0, $sformatf("%0d of %0d decisions took another value", wrong4 - wrong0, dec4 - dec0));
+        // beyond it: a 110 ns comparator at 20 MHz decides on the previous trial
+        cmp_delay = 110.0;
+        dec0 = dec4; wrong0 = wrong4;
+        count_dec = 1;
+        set_case(34.95, 34.60, 2.0e-3, -1);
+        reset_pulse();
+        wait_end(200.0, ended);
+        count_dec = 0;
+        report($sformatf("CAL_CLK 20 MHz with a 110 ns comparator: the bench sees decisions on the previous trial (%0d of %0d)",
+                         wrong4 - wrong0, dec4 - dec0),
+               wrong4 > wrong0, "the bench's comparator delay does not expose a clock above the maximum");
+        t_clk = 100.0;
+        cmp_delay = 150.0;
+        repeat (4) @(posedge clk);
 
         report($sformatf("main enables stay 0 until CAL_DONE in every case (%0d changes seen otherwise)", early_en),
                early_en == 0, "enables before CAL_DONE");

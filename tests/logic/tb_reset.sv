@@ -143,7 +143,7 @@ module tb_reset;
         saw_step1 = 0;
         for (int k = 0; k < 2000 && !saw_step1; k++) begin
             @(posedge clk);
-            saw_step1 = (o[41] === 1'b1);
+            saw_step1 = (o[39:38] === 2'b10);   // sel 10: step 1
         end
         repeat (11) @(posedge clk);
         #(T_CLK / 3) rst_n = 1'b0;
