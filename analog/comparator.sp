@@ -11,25 +11,20 @@ XMEBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMEBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * CTL pull-up: 2.5 uA (w/l 1/4 of the 2/2 unit) holds the switch off when EN is low
 XMPU  CTL BP VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* CTL diode (own well, no NMOS on CTL): on, CTL = P1 + ~Vt at 0.6 uA/um, so the
-* switch gets VSG >= 1.0 V at VDDA 1.8 V and <= 2.9 V at 3.6 V (rating 3.3 V)
+* CTL diode, own well: the switch's VSG stays 1.0-2.9 V over VDDA 1.8-3.6 V
 XMPD  P1  P1  CTL CTL sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* P1 bleed (own well, gate BP): off, holds P1 at 2.4-3.1 V (< 3.3 V on the NMOS
-* below); on, P1 is below BP and it is cut
+* P1 bleed, own well: holds P1 at 2.4-3.1 V when off (the NMOS below is rated 3.3 V)
 XMBL  VSS BP  P1  P1  sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode, gate at VDD: the EN device sees at most VDD - VT when off
 XMNC  P1 VDD P2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNS  P2 EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* top switch for the tail and bias branches: w 16 drops < 0.1 V at 40 uA with
-* VSG 1.0 V (VDDA 1.8 V, ss_cold)
+* top switch of the tail and bias branches: w 16 drops < 0.1 V at VDDA 1.8 V, ss_cold
 XMSW  VA CTL VDDA VDDA sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * ---- first stage: hv PMOS pair into an hv NMOS mirror ----
-* tail 20 uA: 4 x the PT diode (w 20 l 1, 1 uA/um, VSD(sat) ~0.2 V), so it holds
-* its current down to VDDA ~1.8 V; well at VA (no drain faces VDDA when off)
+* tail 20 uA, 4 x the PT diode at 1 uA/um: VSD(sat) ~0.2 V holds it down to VDDA 1.8 V
 XMT   TC   PT VA VA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-* tail cascode, gate at BP (VDDA - 1.2..1.55 V): TC = VDDA - 0.4..0.5 V at every
-* VDDA, the tail keeps its VSD and the cascode sees <= 2.9 V at VDDA 3.6 V; own well
+* tail cascode, gate at BP: TC follows VDDA, so the tail keeps its VSD at every VDDA
 XMTC  TAIL BP TC TC sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * pair: 0.5 uA/um, VSG ~0.82 V, gm/ID ~9.5; bulk on the tail (own well, no body effect)
 XM1   D1   INP TAIL TAIL sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
@@ -46,7 +41,7 @@ XM5   X5   OUT1 VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7
 XM5C  X2   VDD  X5  VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * bias branch: 10 uA (the 2/2 unit at BP) into the NMOS diode NBV
 XMBV  BC   BP   VA  VA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* its cascode, gate at BP, w 8: weak inversion, so XMBV keeps ~0.65 V of VSD; own well
+* its cascode, gate at BP, w 8 in weak inversion: XMBV keeps ~0.65 V of VSD
 XMBC  NBV  BP   BC  BC sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNBV NBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * 10 uA to the lv load's diode PBV
@@ -69,7 +64,7 @@ XMBF  NBV  ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * TC and BC to VDD, gate P1 (high only when off): the cascodes then have VSG < 0
 XMTCF TC   P1  VDD VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBCF BC   P1  VDD VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* P1 to VSS, ~50 fF MOS cap: holds P1 against the clamps' gate charge as VDD ramps
+* ~50 fF of MOS gate on P1: holds it against the clamps' gate charge as VDD ramps
 XMCP1 VSS  P1  VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * P2 to VDD when off (hv: its gate is EN)
 XMP2P P2   EN  VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -17,9 +17,7 @@
 * unselected gates' leakage moves the comparator's input difference by at most
 * 0.02 uV at the crossing (sel_err1_uv, sel_err2_uv, the same four corners),
 * nothing against the 0.3 mV the calibration budget gives comparator noise and
-* swap residual (Heltra architecture, Budgets: calibration error). A narrower
-* gate was not tried: 2 um keeps the select's loading as it was before it
-* became a cell.
+* swap residual (Heltra architecture, Budgets: calibration error).
 * Junction areas: 0.34 um of diffusion each side (as/ad = w * 0.34u).
 .subckt tgate A B C CB VDD VSS
 XMN A C  B VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

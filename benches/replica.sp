@@ -1,10 +1,10 @@
 Heltra replica bench: both calibration steps on the replica, in DC and at one code step
 * The replica alone, driven as in the product and loaded by its next stage:
-*   VDRV    a 0.87 V bench source through 0.2 ohm in the regulator's place
+*   VDRV    a vdrv_nom (0.87 V) bench source through 0.2 ohm in the regulator's place
 *           (its output resistance is not measured here; the figures are
 *           ratios of VDRV and move little with it)
 *   RREF    the 150 ohm reference resistor to VDRV (off chip)
-*   VREF    0.87 V through 1 kohm, as on every bench (readiness divider)
+*   VREF    vdrv_nom (0.87 V) through 1 kohm, as on every bench (readiness divider)
 *   pins    CD0..6, CU0..6, ENA, ENB, SEL0, SEL1, SWAP and CMPEN each from a
 *           bench level into a copy of the logic's output buffer (two kit
 *           inverters, 0.5/1 then 2/4 um, as heltra_io_buf) and 10 fF of wire
@@ -50,6 +50,7 @@ Heltra replica bench: both calibration steps on the replica, in DC and at one co
 .include ../analog/replica.sp
 .include ../analog/comparator.sp
 .include ../analog/bias.sp
+.include benches/vdrv_nom.inc
 
 .csparam vddc={vdd}
 .func bit(x, w) {floor((x + 0.25)/w) - 2*floor((x + 0.25)/(2*w))}
@@ -60,10 +61,10 @@ VDDA vdda 0 {vdda}
 VDDB vddb 0 {vdd}
 
 * ---- driver rail, reference resistor, reference ----
-VDRVS vdrvs 0 0.87
+VDRVS vdrvs 0 {vdrv_nom}
 RDRV  vdrvs vdrv 0.2
 RREF  vdrv rref 150
-VREFS vrefs 0 0.87
+VREFS vrefs 0 {vdrv_nom}
 RVREF vrefs vref 1k
 
 * ---- bias: 10 uA bench sink into the bias block (an hv NMOS mirror) ----

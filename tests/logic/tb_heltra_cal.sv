@@ -23,8 +23,9 @@
 // step 2; RST_N after CAL_DONE with new targets; TX_EN toggling during and
 // after calibration; the comparison length (DR3): a copy built with 2 cycles
 // per comparison must be seen deciding on the previous trial's value; CAL_CLK
-// at its maximum, 20 MHz, with the comparator and replica at their slowest
-// (R5-5). The reset test is its own bench (tb_reset.sv).
+// at its maximum, 10 MHz, with decisions as slow as the slowest seen on
+// transistors, and 12.5 MHz, which that delay must fail (R5-5). The reset test
+// is its own bench (tb_reset.sv).
 //
 // Prints each case as "ok" or "FAIL" with the reason, the failed cases again
 // as "miss:" lines, "failures = N", and closes with "N passed, N failed". A
@@ -144,7 +145,7 @@ endmodule
 
 
 module tb_heltra_cal;
-    // CAL_CLK period, ns: 100 (10 MHz) in every case but the maximum-frequency one
+    // CAL_CLK period, ns: 100 (10 MHz) in every case but the one above the maximum
     real t_clk = 100.0;
     // the comparator's analog delay in the cases, ns (set_case)
     real cmp_delay = 150.0;
@@ -704,31 +705,35 @@ module tb_heltra_cal;
         report($sformatf("readiness B decided with PD_A on RREF at the mid code in every try (%0d decisions)", rdb_dec),
                rdb_dec > 0 && rdb_unloaded == 0, $sformatf("%0d of %0d readiness-B decisions unloaded", rdb_unloaded, rdb_dec));
 
-        // ---------------- CAL_CLK at its maximum, 20 MHz (R5-5) ----------------
-        // two cycles (100 ns) from a trial to its sample hold the comparator's
-        // slowest decision after 100 mV the other way (74 ns: comp bench, VDDA
-        // 1.8 V, ss_cold and ss_hot), the replica's settling (~12 ns) and the
-        // buffers, gate drivers and receiver (~4 ns): a 90 ns delay here
-        t_clk = 50.0;
-        cmp_delay = 90.0;
+        // ---------------- CAL_CLK at its maximum, 10 MHz (R5-5) ----------------
+        // two cycles (200 ns) from a trial to its sample must hold the slowest
+        // decision: readiness B's straight one, where the 0.48 VREF tap (~340
+        // kohm) settles from the previous select's level: the comparator's
+        // output rose 144 ns after the select at ss_cold, VDDA 3.0 V, and 184-197
+        // ns at the readiness window's foot (tt 1.88 V, ss_cold 1.98 V; 3 us runs
+        // of the ready bench's calibration deck at fixed VDDA). A 195 ns delay here
+        t_clk = 100.0;
+        cmp_delay = 195.0;
         repeat (4) @(posedge clk);
         dec0 = dec4; wrong0 = wrong4;
         count_dec = 1;
-        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 34.95, 34.60,  2.0e-3);
-        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 20.30, 21.55, -2.0e-3);
-        check_cal("CAL_CLK 20 MHz, comparator 90 ns", 44.60, 42.35, -1.5e-3);
+        check_cal("CAL_CLK 10 MHz, comparator 195 ns", 34.95, 34.60,  2.0e-3);
+        check_cal("CAL_CLK 10 MHz, comparator 195 ns", 20.30, 21.55, -2.0e-3);
+        check_cal("CAL_CLK 10 MHz, comparator 195 ns", 44.60, 42.35, -1.5e-3);
         count_dec = 0;
-        report($sformatf("CAL_CLK 20 MHz: every clear decision took its own trial (%0d decisions)", dec4 - dec0),
+        report($sformatf("CAL_CLK 10 MHz, comparator 195 ns: every clear decision took its own trial (%0d decisions)", dec4 - dec0),
                wrong4 == wrong0 && dec4 > dec0, $sformatf("%0d of %0d decisions took another value", wrong4 - wrong0, dec4 - dec0));
-        // beyond it: a 110 ns comparator at 20 MHz decides on the previous trial
-        cmp_delay = 110.0;
+        // beyond it: at 12.5 MHz (160 ns for two cycles) the same delay decides on
+        // the previous trial
+        t_clk = 80.0;
+        repeat (4) @(posedge clk);
         dec0 = dec4; wrong0 = wrong4;
         count_dec = 1;
         set_case(34.95, 34.60, 2.0e-3, -1);
         reset_pulse();
         wait_end(200.0, ended);
         count_dec = 0;
-        report($sformatf("CAL_CLK 20 MHz with a 110 ns comparator: the bench sees decisions on the previous trial (%0d of %0d)",
+        report($sformatf("CAL_CLK 12.5 MHz with a 195 ns comparator: the bench sees decisions on the previous trial (%0d of %0d)",
                          wrong4 - wrong0, dec4 - dec0),
                wrong4 > wrong0, "the bench's comparator delay does not expose a clock above the maximum");
         t_clk = 100.0;
