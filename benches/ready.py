@@ -13,9 +13,16 @@ control file:
   2. ready_tran.sp: VDDA ramps at 3.3 V/ms (a 1 ms ramp to 3.3 V) through
      vdda_ready, RST_N is released as it passes it, the logic calibrates on
      that slow ramp (14 us), then VDDA goes on to the corner's level in 2 us;
-  3. benches/cal_dc.sp with benches/cal_outputs.sp, the cal bench's code sweeps
-     at the corner's VDDA (held there from the operating point): the best code
-     of each main array by benches/cal.py's pick.
+  3. ready_dc.sp with benches/cal_outputs.sp, the data-1 half of the cal
+     bench's code sweeps at the corner's VDDA: the best code of TXP's pull-up
+     and TXN's pull-down arrays by benches/cal.py's pick (the other two arrays
+     are copies at the same codes).
+Found by the bench (tt and ss_cold, one run each): the window's DC foot, where
+readiness B first decides right with the rail loaded, is VDDA 1.84 V at tt and
+1.905 V at ss_cold (loaded rail 0.836 V, i.e. 0.96 VREF); the first readiness
+try passes from ~1.88 V (tt) and ~1.98 V (ss_cold) on; the bench releases at
+1.925 V and 1.99 V, and step 1 starts at 1.931 and 1.996 V with the loaded rail
+at 0.858 V.
 The figure wrong_code is 1 when CAL_DONE is high without CAL_ERR and a
 calibrated code is more than one code from its array's best code, else 0 (the
 logic's own CAL_ERR is an allowed outcome: its codes are not to be used).
@@ -54,6 +61,7 @@ TSTOP = 45e-6        # room for a second readiness try (27.2 us later) and its s
 # search runs within ~10 mV (ss_cold) to ~40 mV (tt) of VDDA above the window's
 # foot; at 3.7 mV (tt) the first try failed and the next came 27 us later
 MARGIN = 11e-3
+ARRAYS = ("up_p", "dn_n")   # the arrays that ready_dc sweeps
 TRAN_NEEDS = ("cal_done", "cal_err", "code_p", "code_n", "q_up", "q_dn", "t_done_us",
               "t_step1_us", "vdda_step1_v", "vdrv_step1_v", "vdda_end_v")
 
@@ -118,14 +126,14 @@ def wrong_code(tran, best):
     for need in ("cal_done", "cal_err", "code_p", "code_n"):
         if need not in tran:
             raise BadInput(f"the calibration run wrote no {need}")
-    if set(best) != set(cal.ARRAYS):
-        raise BadInput(f"best codes for {sorted(best)}, not {list(cal.ARRAYS)}")
+    if set(best) != set(ARRAYS):
+        raise BadInput(f"best codes for {sorted(best)}, not {list(ARRAYS)}")
     if tran["cal_err"] >= 0.5:
         return 0
     if tran["cal_done"] < 0.5:
         raise BadInput("the calibration neither finished nor failed by the end of the run")
     codes = {"up": tran["code_p"], "dn": tran["code_n"]}
-    return int(max(abs(codes[array[:2]] - best[array]) for array in cal.ARRAYS) > 1)
+    return int(max(abs(codes[array[:2]] - best[array]) for array in ARRAYS) > 1)
 
 
 def on_ramp(t_step1_us, t_done_us):
@@ -200,13 +208,12 @@ def run(folder):
     if any(c not in cal.CODES for c in codes.values()):
         raise BadInput(f"calibrated codes out of range: {codes}")
     # 3. the code sweeps at the corner's VDDA
-    dc = cal.ngspice(folder, "cal_dc", deck(
-        "code sweeps at the final VDDA", header, netlist,
+    dc = cal.ngspice(folder, "ready_dc", deck(
+        "best codes at the final VDDA", header, netlist,
         cal.hold_logic(cal.output_path(cells, keep=True)),
         (BENCHES / "cal_outputs.sp").read_text() + ".model heltra_hold d_pulldown\n"
         + params("{vdda}", "{vdda}")
-        + f".param code_p={codes['code_p']} code_n={codes['code_n']}\n"
-        + ".csparam code_p={code_p} code_n={code_n}\n", "cal_dc.sp"))
+        + f".param code_p={codes['code_p']} code_n={codes['code_n']}\n", "ready_dc.sp"))
     return find, tran, dc
 
 
@@ -221,15 +228,18 @@ def figures(find, tran, dc):
     for need in TRAN_NEEDS:
         if need not in tran_facts:
             raise BadInput(f"the calibration run wrote no {need}")
-    _, sweeps = cal.parse(dc)
-    best = {array: cal.best_code(sweeps[array]) for array in cal.ARRAYS}
+    dc_facts, sweeps = cal.parse(dc)
+    if "vdda_v" not in dc_facts or any(sweeps[array] for array in cal.ARRAYS if array not in ARRAYS):
+        raise BadInput("the sweep run's file lacks vdda_v or holds other arrays")
+    best = {array: cal.best_code(sweeps[array]) for array in ARRAYS}
     out = {"wrong_code": [wrong_code(tran_facts, best)],
            "on_ramp": [on_ramp(tran_facts["t_step1_us"], tran_facts["t_done_us"])],
            "cal_done": [tran_facts["cal_done"]], "cal_err": [tran_facts["cal_err"]],
            "code_p": [tran_facts["code_p"]], "code_n": [tran_facts["code_n"]],
-           "best_code": [best[array] for array in cal.ARRAYS],
-           "code_error": [abs(tran_facts["code_" + ("p" if array[:2] == "up" else "n")] - best[array])
-                          for array in cal.ARRAYS],
+           "best_code_p": [best["up_p"]], "best_code_n": [best["dn_n"]],
+           "code_error_p": [abs(tran_facts["code_p"] - best["up_p"])],
+           "code_error_n": [abs(tran_facts["code_n"] - best["dn_n"])],
+           "vdda_final_v": [dc_facts["vdda_v"]],
            "vdda_ready_v": [vdda_ready], "vdrv_ready_v": [vdrv_ready],
            "vdda_release_v": [vdda_rel], "vdrv_release_v": [vdrv_rel]}
     for name in ("t_step1_us", "vdda_step1_v", "vdrv_step1_v", "t_done_us", "vdda_end_v", "q_up", "q_dn"):

@@ -10,9 +10,9 @@
 *   ready_tran.sp  a transient: VDDA ramps slowly through vdda_ready, RST_N is
 *                  released as it passes it, the logic (Icarus in d_cosim)
 *                  calibrates there, then VDDA goes on to its final level;
-*   cal_dc.sp      DC, the cal bench's code sweeps at the final VDDA (tx_analog
-*                  whole, benches/cal_outputs.sp after this file, the logic
-*                  held at 0): the best code of each main array.
+*   ready_dc.sp    DC, half of the cal bench's code sweeps at the final VDDA
+*                  (tx_analog whole, benches/cal_outputs.sp after this file,
+*                  the logic held at 0): the best pull-up and pull-down codes.
 * As in the cal bench, the find and calibration runs leave out tx_analog's output
 * path (its legs are off until CAL_DONE), and the sweep run holds every device of
 * the other two in the same order before its own.

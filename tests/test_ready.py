@@ -10,15 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import ready  # noqa: E402
 
-ARRAYS = ("up_p", "up_n", "dn_p", "dn_n")
+ARRAYS = ("up_p", "dn_n")
 
 
 def tran_facts(done=1, err=0, code_p=18, code_n=18):
     return {"cal_done": done, "cal_err": err, "code_p": code_p, "code_n": code_n}
 
 
-def best(up_p=18, up_n=18, dn_p=18, dn_n=18):
-    return {"up_p": up_p, "up_n": up_n, "dn_p": dn_p, "dn_n": dn_n}
+def best(up_p=18, dn_n=18):
+    return {"up_p": up_p, "dn_n": dn_n}
 
 
 # ---- wrong_code: the figure ----
@@ -48,7 +48,7 @@ def test_each_array_is_checked():
 def test_pull_up_code_is_held_against_pull_up_arrays_only():
     # code_p 10 and code_n 20 on arrays whose best codes are 10 and 20: right;
     # the same codes exchanged: wrong
-    table = best(up_p=10, up_n=10, dn_p=20, dn_n=20)
+    table = best(up_p=10, dn_n=20)
     assert ready.wrong_code(tran_facts(code_p=10, code_n=20), table) == 0
     assert ready.wrong_code(tran_facts(code_p=20, code_n=10), table) == 1
 
@@ -69,7 +69,7 @@ def test_missing_fact_or_array_fails():
     with pytest.raises(ready.BadInput):
         ready.wrong_code(facts, best())
     table = best()
-    del table["dn_p"]
+    del table["dn_n"]
     with pytest.raises(ready.BadInput):
         ready.wrong_code(tran_facts(), table)
 
@@ -160,11 +160,11 @@ TRAN = ("cal_done 1\ncal_err 0\ncode_p CP\ncode_n CN\nq_up 73\nq_dn 75\nt_done_u
 
 
 def dc_text(best_up=18, best_dn=18):
-    lines = ["id_vdrv 0.87", "id_h2 0.435", "id_q1 0.2175"]
-    for array, centre in (("up_p", best_up), ("up_n", best_up), ("dn_p", best_dn), ("dn_n", best_dn)):
+    lines = ["vdda_v 3.3"]
+    for array, centre in (("up_p", best_up), ("dn_n", best_dn)):
         for code in range(32):
             lines.append(f"sweep {array} {code} {50.0 + 1.5 * (centre - code)}")
-    return "\n".join(lines + ["diff_hi 0.4", "diff_lo -0.4"]) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def run_files(tmp_path, tran, dc, find=None):
@@ -200,10 +200,12 @@ def test_script_off_by_one_prints_0(tmp_path):
 
 
 def test_script_picks_best_from_the_sweep(tmp_path):
-    # the same codes against sweeps centred two codes away: wrong
-    r = run_files(tmp_path, TRAN.replace("CP", "18").replace("CN", "18"), dc_text(best_dn=16))
-    assert r.returncode == 0, r.stderr
-    assert figure(r.stdout, "wrong_code") == 1
+    # the same codes against sweeps centred two codes away, either array: wrong
+    for centres in ((18, 16), (20, 18)):
+        r = run_files(tmp_path, TRAN.replace("CP", "18").replace("CN", "18"), dc_text(*centres))
+        assert r.returncode == 0, r.stderr
+        assert figure(r.stdout, "wrong_code") == 1
+        assert (figure(r.stdout, "best_code_p"), figure(r.stdout, "best_code_n")) == centres
 
 
 def test_script_cal_err_prints_0(tmp_path):
@@ -217,8 +219,10 @@ def test_script_missing_or_garbled_files_fail(tmp_path):
     tran = TRAN.replace("CP", "18").replace("CN", "18")
     cases = [(tran.replace("vdda_step1_v 1.845\n", ""), dc_text()),     # a fact missing
              (tran.replace("code_n 18", "code_n 1x8"), dc_text()),       # garbled
-             (tran, dc_text().replace("sweep dn_p 7 ", "sweep dn_p 7x ")),
+             (tran, dc_text().replace("sweep dn_n 7 ", "sweep dn_n 7x ")),
              (tran, "\n".join(dc_text().split("\n")[:-20]) + "\n"),       # sweep cut short
+             (tran, dc_text().replace("vdda_v 3.3\n", "")),                # no VDDA line
+             (tran, dc_text() + "sweep dn_p 3 50.0\n"),                    # an array not swept
              (tran.replace("cal_done 1", "cal_done 0"), dc_text())]      # neither done nor err
     for t, d in cases:
         r = run_files(tmp_path, t, d)
