@@ -339,3 +339,33 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   39-42 uA (was 28-30), off current 46-125 nA (was 23-76). A switch of w 16 um
   with a CTL diode of w 10 um stopped the comp bench at ff_cold with "timestep
   too small" at turn-on (w 12 or a w 4 diode ran through); w 4 and 16 kept.
+- **Logic: readiness B decided with the replica off (the design review, R5-2).**
+  Cause: at VDDA 1.8-1.9 V the rail passed 0.96 VREF unloaded and then sagged
+  under step 1's replica load (0.863 to 0.833 V at 1.9 V). Fix: PD_A on RREF at
+  the mid code (cd 64) from the first cycle after RST_N's release and through
+  the retries (rtl/heltra_cal.sv); the logic bench's sagging-rail case starts
+  step 1 only with the loaded rail at 0.96 VREF (VDDA 1.909 V in its model).
+- **CAL_CLK at 20 MHz: readiness never passes.** Seen in 3 us runs of the ready
+  bench's calibration deck at fixed VDDA 3.3 V, tt: readiness B's straight
+  decision reached the comparator's output ~105 ns after the select, after the
+  sample at 100 ns, so every try fails (CAL_ERR after 64). Cause: the estimate of
+  the maximum (the comparator's 49-55 ns and the replica's ~12 ns code-step
+  settling in two cycles) left out the readiness divider's 0.48 VREF tap, which
+  settles through ~340 kohm from the previous select's level: 102 ns at tt 3.3 V
+  and 144 ns at ss_cold 3.0 V (12.5 MHz runs). Fix: CAL_CLK's maximum is 10 MHz;
+  the logic bench runs 10 MHz with a 195 ns decision and sees 12.5 MHz fail.
+- **Readiness-window bench: released at the window's DC foot, it never searched
+  there.** Seen in the ready bench at tt: released where readiness B's DC input
+  was 0 mV (VDDA 1.84 V) and then 3.7 mV (1.86 V), the first try failed and the
+  search ran 27 us later at 3.3 V; the runs took 7.3 and 3.2 CPU-min. Cause: the
+  same tap: at the 200 ns sample the comparator's input is ~3/4 of its DC value,
+  and the first try passes only from ~6 mV (tt, 1.88 V) and ~10 mV (ss_cold, 1.98
+  V). Fix: the release at 11 mV of DC input (1.925 V at tt, 1.99 V at ss_cold),
+  and the row ready_on_ramp holds the search on the slow ramp.
+- **Readiness-window bench: "timestep too small" on VREF at tt.** Seen with the
+  whole-circuit transients' reltol 1e-3 at a select change 1.7 us after the
+  release. Fix: reltol 2e-4 (xtrtol 7), which ran through; 2.2 CPU-min at tt.
+- **Readiness-window bench: 3.5 CPU-min at ss_cold, over the 3-minute budget.**
+  Cause: the cal bench's whole code sweep (129 points with both extracted leg
+  arrays) took 140 s of it. Fix: the data-1 half (TXP's pull-up and TXN's
+  pull-down arrays; the other two are copies at the same codes): 2.9 CPU-min.
