@@ -9,10 +9,11 @@ the parent cells (as benches/cal.py reads them), benches/ready_circuit.sp and a
 control file:
   1. ready_find.sp: DC, the logic held in readiness B (PD_A on RREF at the mid
      code, sel 01), VDDA swept, straight and swapped: vdda_ready, the lowest
-     VDDA from which both decisions are right up to the sweep's top (5 mV grid);
-  2. ready_tran.sp: VDDA ramps at 3.3 V/ms (a 1 ms ramp to 3.3 V) through
-     vdda_ready, RST_N is released as it passes it, the logic calibrates on
-     that slow ramp (14 us), then VDDA goes on to the corner's level in 2 us;
+     VDDA from which both decisions are right up to the sweep's top (5 mV grid),
+     and vdda_release, the same with MARGIN of input each way (below);
+  2. ready_tran.sp: VDDA ramps at 3.3 V/ms (a 1 ms ramp to 3.3 V), RST_N is
+     released as it passes vdda_release, the logic calibrates on that slow
+     ramp (14.5 us), then VDDA goes on to the corner's level in 2 us;
   3. ready_dc.sp with benches/cal_outputs.sp, the data-1 half of the cal
      bench's code sweeps at the corner's VDDA: the best code of TXP's pull-up
      and TXN's pull-down arrays by benches/cal.py's pick (the other two arrays
@@ -49,7 +50,7 @@ READY_B_HIGH = (41, 38, 36, 35)
 SWAP_BIT = 37
 SLOPE = 3300.0       # V/s: the slow ramp, 3.3 V in 1 ms
 T_RST = 0.5e-6       # RST_N's release, s
-T_SLOW = 14.5e-6     # the slow ramp ends 14 us after the release (CAL_DONE at ~13.6 us)
+T_SLOW = 14.5e-6     # the slow ramp ends 14.5 us after the release (CAL_DONE at ~13.1 us)
 TR_ON = 2e-6         # then on to the corner's VDDA
 T_END = T_SLOW + TR_ON + 0.2e-6   # the run may stop (at CAL_DONE) from here
 TSTOP = 45e-6        # room for a second readiness try (27.2 us later) and its search
