@@ -134,7 +134,7 @@ XBCU6 s_cu6 cu6 vddb 0 pinbuf
 * ---- the replica and its next stage ----
 XREP vdrv 0 vdd vref rref cd0 cd1 cd2 cd3 cd4 cd5 cd6 cu0 cu1 cu2 cu3 cu4 cu5 cu6
 + ena enb sel0 sel1 swap cmpen inp inn replica
-XCMP inp inn cmpen cmp vdda vdd 0 bpc comparator
+XCMP inp inn cmpen cmp vdda vdd vdrv 0 bpc comparator
 * the logic's input receiver on CMP (first inverter of heltra_io_rcv) and wire
 XRN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRP cmpb cmp vddb vddb sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
