@@ -369,3 +369,7 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   Cause: the cal bench's whole code sweep (129 points with both extracted leg
   arrays) took 140 s of it. Fix: the data-1 half (TXP's pull-up and TXN's
   pull-down arrays; the other two are copies at the same codes): 2.9 CPU-min.
+- **Replica bench: stopped on "too few parameters" for the comparator.** Cause:
+  the deck's comparator instance still had eight nodes after the comparator
+  gained its VDRV port (the lv stages' rail). Fix: VDRV wired to the bench's
+  rail; the bench runs at tt again (ready_b_mv 17.56, 0.5 CPU-min).
