@@ -30,8 +30,8 @@ one after the other, one ngspice thread each:
               and one rppd onto 1 pF against kT/C (the kit's rppd must make noise)
   eye         tx_analog at the searched codes: 16 warm-up bits, one PRBS7 period, 4 bits
               high and 4 low at 5 Gb/s into 100 ohm and 0.5 pF pads, DIN from a kit
-              inverter driven by a PWL made here by tools/prbs.py's functions;
-              measured by benches/eye.py's functions
+              inverter driven by a PWL made here from heltra_py.prbs; measured by
+              heltra_py.eye (the top benches' definitions)
 Then the model at the same corner from those parameters (written to model_params.json
 in $SIGNOFF_DIR), and "name = value" lines, each name saying model or transistors:
 eye_error_pct = 100 |eye_model - eye_transistors| / eye_transistors is the row model_eye.
@@ -51,13 +51,12 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 import cal  # noqa: E402
-import eye  # noqa: E402
 import heltra  # noqa: E402
-import prbs  # noqa: E402
+from heltra_py import VDRV_NOM, eye, prbs, wrdata  # noqa: E402
 
 UI = 200e-12               # 5 Gb/s
 T_DATA = 0.4e-9            # first data bit after the operating point
@@ -69,29 +68,8 @@ BenchError = cal.BadInput
 
 # ---------------------------------------------------------------- reading results
 def read_columns(text, names):
-    """An ngspice wrdata file (wr_singlescale, wr_vecnames) -> {name: array} for the
-    named columns; a missing column, a non-number or a short file raises BenchError."""
-    lines = [line for line in text.split("\n") if line.strip()]
-    if len(lines) < 4:
-        raise BenchError("a data file holds fewer than three rows")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", n.lower()) for n in lines[0].split()]
-    rows = []
-    for line in lines[1:]:
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            raise BenchError(f"a data row is not numbers: {line[:60]!r}") from None
-        if len(rows[-1]) != len(header):
-            raise BenchError(f"data rows do not match the header {header}: {line[:60]!r}")
-    rows = np.array(rows)
-    if not np.all(np.isfinite(rows)):
-        raise BenchError("a data value is not finite")
-    out = {}
-    for name in names:
-        if name not in header:
-            raise BenchError(f"the data file has no column {name} (header {header})")
-        out[name] = rows[:, header.index(name)]
-    return out
+    """The named columns of an ngspice wrdata text (heltra_py.wrdata); a bad file raises BenchError."""
+    return wrdata.read_columns(text, names, error=BenchError)
 
 
 def facts_of(text, needs):
@@ -213,7 +191,7 @@ def tx_bench(din_source):
     inverters (level high = enable low), replica and comparator off."""
     lines = [
         "VSUP vsup 0 {vdd} ac 0", "RSUP vsup vdd 0.05", "VDDA vdda 0 {vdda}", "VDDB vddb 0 {vdd}",
-        "VR vr 0 0.87", "RVR vr vref 1k", "IREF 0 nref 10u",
+        f"VR vr 0 {VDRV_NOM:g}", "RVR vr vref 1k", "IREF 0 nref 10u",
         "XMR nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "XMI ibias nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "RREF vdrv rref 150",
@@ -248,7 +226,7 @@ def set_codes(up, dn):
 
 
 def din_pwl(bits, ui, start, name="VDINSRC", node="dinsrc"):
-    """A PWL source of the bits, inverted (a kit inverter follows it), from tools/prbs.py."""
+    """A PWL source of the bits, inverted (a kit inverter follows it), from heltra_py.prbs."""
     points = prbs.pwl([1 - b for b in bits], ui, start, 0.0, 1.0, idle=1)
     return f"{name} {node} 0 PWL(\n" + "\n".join(f"+ {t:.6e} {{{v:g}*vdd}}" for t, v in points) + "\n+ )"
 
@@ -398,7 +376,7 @@ class Run:
 
     def noise(self, temp_c):
         lo, hi = BAND
-        body = ["VDDA vdda 0 {vdda}", "VDDX vddx 0 {vdd}", "VDRVN vdrvn 0 0.87",
+        body = ["VDDA vdda 0 {vdda}", "VDDX vddx 0 {vdd}", f"VDRVN vdrvn 0 {VDRV_NOM:g}",
                 "XMB bp bp vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u", "IB bp 0 10u",
                 # EN high: a kit inverter with its input at VSS
                 "XMEN en 0 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",

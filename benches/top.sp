@@ -9,11 +9,11 @@ Heltra whole circuit: reset, calibration, then PRBS7 at 5 Gb/s into 100 ohm and 
 * mean and peak-to-peak while sending.
 * Supplies are up from the start (the operating point); RST_N is released at
 * 1 us, TX_EN rises at 2 us and acts once CAL_DONE is high; the data start at
-* 16 us (benches/din_5g.inc, made by tools/prbs.py).
+* 16 us (benches/generated/din_5g.inc, made by tools/prbs.py).
 .param vdd0={vdd} t_vdd=1p tr_vdd=1p vdda0={vdda} t_vdda=1p tr_vdda=1p vdda1={vdda} t_vdda2=3p tr_vdda2=1p
 .param t_clk=50n t_rst=1u t_txen=2u
 .include tx_bench.inc
-.include din_5g.inc
+.include generated/din_5g.inc
 .csparam ui={ui} tdata={tdata} nwarm={nwarm} nprbs={nprbs} ntail={ntail} tstop={tstop}
 
 .control

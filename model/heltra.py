@@ -31,11 +31,9 @@ import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import eye as eye_measure  # noqa: E402
-import prbs  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from heltra_py import eye as eye_measure  # noqa: E402
+from heltra_py import prbs  # noqa: E402
 
 TARGET_OHM = 50.0          # per side (Heltra specification, section The product)
 BASE_LEGS = 16             # legs always on; code 0..31 adds one leg a step (Heltra architecture, section Blocks)
@@ -344,7 +342,7 @@ def model_waves(params, ui, bits, nwarm, nprbs, ntail, op=None, t_start=0.4e-9, 
 
 
 def eye(params, ui, bits=None, nwarm=prbs.WARMUP, nprbs=prbs.PERIOD, ntail=4, op=None):
-    """PRBS7 eye height (V) at the best sampling phase, with benches/eye.py's definition
+    """PRBS7 eye height (V) at the best sampling phase, with heltra_py.eye's definition (the top benches')
     (min over ones - max over zeros), the DC swing, the eye ratio and the VDRV ripple
     (mV pp over the PRBS7 period)."""
     if bits is None:

@@ -1,4 +1,5 @@
-"""Tests of the eye, bit-error and power measurement (benches/eye.py) on signals with known answers."""
+"""Tests of the eye, bit-error and power measurement (heltra_py.eye, printed by benches/eye.py) on signals
+with known answers."""
 
 import math
 import pathlib
@@ -9,10 +10,8 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import eye  # noqa: E402
-import prbs  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from heltra_py import eye, prbs  # noqa: E402
 
 UI = 200e-12
 T0 = 1e-9

@@ -24,20 +24,6 @@ def test_facts_read_and_garbled_line_fails():
         bench.facts_of("vdrv_v nan\n", ("vdrv_v",))
 
 
-def test_columns_read_and_garbled_fail():
-    text = " frequency zre zim\n 1e4 0.02 0.001\n 1e5 0.03 0.002\n 1e6 0.04 0.003\n"
-    d = bench.read_columns(text, ("frequency", "zim"))
-    assert list(d["zim"]) == [0.001, 0.002, 0.003]
-    with pytest.raises(bench.BenchError, match="no column"):
-        bench.read_columns(text, ("hre",))
-    with pytest.raises(bench.BenchError, match="not numbers"):
-        bench.read_columns(text.replace("0.002", "0.0O2"), ("zre",))
-    with pytest.raises(bench.BenchError, match="do not match"):
-        bench.read_columns(text.replace(" 0.03 0.002", " 0.03"), ("zre",))
-    with pytest.raises(bench.BenchError, match="fewer"):
-        bench.read_columns(" frequency zre\n 1 2\n", ("zre",))
-
-
 def test_wire_capacitance_of_the_extracted_array():
     netlist = (".subckt other A OUT\nC1 OUT 0 9e-12\n.ends other\n"
                ".subckt leg_array VDRV VSS OUT PG0\nX0 OUT n1 VSS rppd l=12.2u w=2u\n"

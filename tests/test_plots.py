@@ -58,16 +58,6 @@ def test_read_sweeps_missing_code_and_garbled(tmp_path):
         plots.read_sweeps(tmp_path / "none.out")
 
 
-def test_read_columns(tmp_path):
-    p = write(tmp_path / "loop.dat", " frequency tndb\n 1e3 55\n 1e4 54\n")
-    c = plots.read_columns(p, ("frequency", "tndb"))
-    assert list(c["tndb"]) == [55.0, 54.0]
-    with pytest.raises(plots.BadInput):
-        plots.read_columns(p, ("tfdb",))
-    with pytest.raises(plots.BadInput):
-        plots.read_columns(write(tmp_path / "g.dat", " frequency tndb\n 1e3 x\n 1e4 54\n"), ("tndb",))
-
-
 def test_model_params_missing_and_garbled(tmp_path):
     with pytest.raises(plots.BadInput):
         plots.model_params(tmp_path, "tt")

@@ -7,7 +7,7 @@ SPEC_DIR is a sign-off run's spec folder (build/signoff/heltra/spec after
 `signoff run signoff/heltra.toml`), which holds values.csv and one folder per
 bench and corner. It reads:
   values.csv                 the corner with the smallest eye ratio (row eye)
-  top/CORNER/eye.dat, .info  the 5 Gb/s waves at that corner (benches/eye.py's inputs)
+  top/CORNER/eye.dat, .info  the 5 Gb/s waves at that corner (the eye post script's inputs)
   cal/CORNER/cal_dc.out      V/I of every code of each main array (benches/cal.py)
   loop/CORNER/loop.dat       loop gain and phase, no load and full load (benches/loop.sp)
   model/CORNER/model_params.json   the model's parameters from its block runs
@@ -30,10 +30,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
-import eye  # noqa: E402
 import heltra  # noqa: E402
+from heltra_py import eye  # noqa: E402
+from heltra_py import wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = ("k", "tab:blue", "tab:red", "tab:green")   # one a corner, in CORNERS' order
@@ -84,27 +85,6 @@ def read_sweeps(path):
         codes = np.arange(32)
         out[name] = (codes, np.array([points[c] for c in codes]))
     return out
-
-
-def read_columns(path, need):
-    """{name: array} from an ngspice wrdata file with a header of vector names."""
-    if not path.exists():
-        raise BadInput(f"{path} is missing")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise BadInput(f"{path} holds no data")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise BadInput(f"{path}: a line is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BadInput(f"{path}: rows do not match the header")
-    columns = dict(zip(names, data.T))
-    for name in need:
-        if name not in columns:
-            raise BadInput(f"{path} has no column {name}")
-    return columns
 
 
 def save(fig, axes, path):
@@ -162,7 +142,8 @@ def plot_impedance(spec, out):
 def plot_loop(spec, out):
     fig, (ag, ap) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     for corner, colour in zip(CORNERS, COLOURS):
-        c = read_columns(spec / "loop" / corner / "loop.dat", ("frequency", "tndb", "tnph", "tfdb", "tfph"))
+        c = wrdata.read_file(spec / "loop" / corner / "loop.dat", ("frequency", "tndb", "tnph", "tfdb", "tfph"),
+                              error=BadInput)
         for load, style in (("n", "-"), ("f", "--")):
             ag.semilogx(c["frequency"], c[f"t{load}db"], style, color=colour, lw=1,
                         label=f"{corner}, {'no load' if load == 'n' else 'full load'}")
