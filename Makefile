@@ -1,13 +1,5 @@
-# Heltra: 5 Gb/s SST transmit driver on IHP SG13G2.
-#   make        the main job: the whole circuit at typical (the top bench: reset,
-#               calibration with the logic in d_cosim, PRBS7 at 5 Gb/s), ~5 min
-#   make test   what CI runs: tables, generated files current, the logic's test,
-#               unit tests, the leg array's GDS, the whole sign-off (the leg
-#               array's block configuration, then the IP's), the pending list
-#   make gds    the leg array's layout, build/gds/leg_array.gds (not committed)
-#   make flow   the logic through the stock OpenROAD flow (flow/run_flow.sh,
-#               ~4 min on 2 cores): slack at the slow and fast corners and the
-#               routing and DRC violations; the sign-off runs it as its flow bench
+# Heltra, a 5 Gb/s SST transmit driver on IHP SG13G2: `make` sets up and runs the
+# main job, `make test` is what CI runs (README, Set-up).
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -15,9 +7,18 @@ CONFIG := signoff/heltra.toml
 # a Python with KLayout's module, for the kit's PCells (the kit's tools ship one)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all main tables stimuli ratings logic logic-test gds layout-png flow unit signoff test crossings plots datasheet records clean
+.PHONY: all setup main tables stimuli ratings logic logic-test gds layout-png flow unit signoff test crossings plots datasheet records clean
 
-all: main
+# the main job: the whole circuit at typical (the top bench: reset, calibration with
+# the logic in d_cosim, PRBS7 at 5 Gb/s)
+all: setup
+	$(MAKE) main
+
+# the Python packages that the project imports (requirements.txt, which .ci/run
+# installs too) into $(PYTHON), and a check that the kit's PCells load in KLAYOUT_PYTHON
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "setup: $(KLAYOUT_PYTHON) has no KLayout module (set PYTHON_EXE or KLAYOUT_PYTHON)" >&2; exit 1; }
 
 main: logic gds
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
@@ -29,7 +30,8 @@ build/logic/heltra_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ -s heltra_logic $(LOGIC_RTL)
 
-# the leg array (one output): the kit's PCells made by KLayout, placed and wired by gdstk
+# the leg array's layout, build/gds/leg_array.gds (not committed): the kit's PCells
+# made by KLayout, placed and wired by gdstk
 gds: build/gds/leg_array.gds
 build/gds/leg_devices.gds: layout/devices.py
 	@mkdir -p build/gds
@@ -56,7 +58,8 @@ datasheet:
 logic-test:
 	tests/logic/run_logic.sh
 
-# the logic's OpenROAD flow (build/flow/, not committed); NUM_CORES=2 by default
+# the logic's OpenROAD flow alone (build/flow/, not committed; the sign-off runs it
+# as its flow bench): slack at the slow and fast corners, routing and DRC violations
 flow:
 	flow/run_flow.sh
 
@@ -64,10 +67,10 @@ flow:
 tables:
 	$(PYTHON) tools/tables.py
 
-# regenerate the committed DIN stimuli (benches/din_*.inc) and check they are current
+# regenerate the committed DIN stimuli (benches/generated/din_*.inc) and check they are current
 stimuli:
 	$(PYTHON) tools/prbs.py
-	git diff --exit-code -- benches/din_5g.inc benches/din_8g.inc
+	git diff --exit-code -- benches/generated
 
 # regenerate the device-rating checks of the start-up decks (benches/ratings_*.inc)
 # from the schematics and check that the committed ones are current
@@ -82,7 +85,8 @@ signoff: logic gds
 	$(SIGNOFF) run signoff/leg_array.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: tables stimuli ratings logic logic-test unit signoff
+test: setup
+	$(MAKE) tables stimuli ratings logic logic-test unit signoff
 	@echo "---- signoff/pending (what is not met or not built) ----"
 	@cat signoff/pending
 
