@@ -8,9 +8,9 @@
 * Structure: every gate net is three stages from D.
 *   PG side: NAND(D, ENPk) -> inverter -> inverter -> PGk
 *   NG side: D -> one shared inverter DN -> NAND(DN, ENNk) -> inverter -> NGk
-* Every stage works at fan-out ~2-3.5 (the first cut's five stages at fan-out ~2
-* took 14.0 mW in benches/drv.sp at tt; this one 9.0 mW with the 10 um pull-up
-* switch). The NG side needs no NOR and no enable inverters.
+* Every stage works at fan-out ~2-3.5: the splitter and both predrivers draw 8.39 mW
+* at tt (drv bench, extracted leg array; five stages at fan-out ~2 drew more, see
+* the failure notes). The NG side needs no NOR and no enable inverters.
 * The final stages are NMOS-strong: PG and NG fall early and rise late, which
 * offsets the pull-up legs' late turn-on (VSG is VDRV, so PG must fall to ~0.4 V)
 * and turns the pull-down legs off before the pull-up legs come on.

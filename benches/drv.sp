@@ -2,8 +2,9 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 * DIN from a PWL source (20 ps ramps) through 100 ohm into a kit inverter (the
 * serializer's output stage, on its own bench supply VDDB), then the splitter;
 * D drives the TXP predriver, DB the TXN predriver, each into one leg_array. The
-* pads carry 0.5 pF each and a 100 ohm differential load. VDRV is a bench 0.87 V
-* source through 0.5 ohm with 30 pF of decoupling (the regulator's C_DEC).
+* pads carry 0.5 pF each and a 100 ohm differential load. VDRV is a bench source
+* at the rail's nominal level (benches/vdrv_nom.inc) through 0.5 ohm with 30 pF of
+* decoupling (the regulator's C_DEC).
 * Enables: code 18 on both sides (groups 0, 2 and 5: 16 + 2 + 16 = 34 legs).
 * Pattern: 1 0 1 0 (warm-up), then 32 bits with 16 transitions (transition
 * density 1/2, as PRBS7), runs of four ones and four zeros, then 1 0; 200 ps bit.
@@ -11,6 +12,12 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  edge_pg_ps, edge_ng_ps  worst 20-80% edge of the 16-leg group gate nets (PG0,
 *                          PG5, NG0, NG5 of both outputs), three rises and three
 *                          falls in the window
+*  lag_pg_ps, lag_ng_ps    worst |t(group k's gate) - t(base group's gate)| at
+*                          VDD/2 at the same data edge, over the enabled code groups
+*                          (2 and 5), both outputs, three rises and three falls: the
+*                          groups of one side must switch together (the architecture,
+*                          Next, FFE by leg allocation: a 50 ps lag between groups
+*                          lost single bits at ss_hot); project row drv_group_lag
 *  skew_ps                 worst |t(TXP at mid) - t(TXN at mid)| over the window's
 *                          edges, each output's mid level halfway between its
 *                          own settled levels
@@ -20,15 +27,18 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  p_drv_mw                average power from VDD (splitter + both predrivers)
 *                          over the 32-bit window
 *  p_vdrv_mw               average power from the VDRV source (legs and crowbar)
+*                          at the nominal rail level
 *  swing_mvppd             differential peak-to-peak, settled, at the ends of the
 *                          four-bit runs
 *  din_edge_ps             20-80% edge of DIN at the splitter input
 * the extracted leg array's simulator option (why: benches/rshunt.inc)
 .include rshunt.inc
+.include vdrv_nom.inc
+.csparam vdrv_nom={vdrv_nom}
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}
-VDRVS vdrvs 0 0.87
+VDRVS vdrvs 0 {vdrv_nom}
 RDRV vdrvs vdrv 0.5
 CDEC vdrv 0 30p
 
@@ -112,7 +122,7 @@ RLOAD txp txn 100
 
 .control
 set num_threads=1
-save din d db txp txn vdd i(VDD) i(VDRVS) pgp0 pgp5 pgn0 pgn5 ngp0 ngp5 ngn0 ngn5
+save din d db txp txn vdd i(VDD) i(VDRVS) pgp0 pgp2 pgp5 pgn0 pgn2 pgn5 ngp0 ngp2 ngp5 ngn0 ngn2 ngn5
 tran 1p 7.8n 0 1p
 * Edges are counted from t = 0 (DIN starts high, every net at its operating
 * point), so the k-th rise of DIN, D, TXP and of the differential and the k-th
@@ -125,31 +135,90 @@ let v80 = 0.8*vvd
 set v20 = "$&v20"
 set v50 = "$&v50"
 set v80 = "$&v80"
-* edges of the 16-leg group gate nets, three rises and three falls in the window
+* Gate nets, each kind (PG, NG) of each output on its own: the k-th rise and fall
+* (k = 3, 4, 5, the window's first six data edges) of group 5's net at VDD/2 mark
+* the edge; each net's crossings are then searched from 100 ps before that mark,
+* so a gate too slow to finish a one-bit pulse gives a long edge or lag (its next
+* crossing comes on a later edge), never a failed measure.
+*   edges of the 16-leg groups' nets (0 and 5): 20% to 80% (or 80% to 20%)
+*   lag: each enabled code group (2, 5) against the base group (0) at VDD/2
 let epg = 0
 let eng = 0
-foreach nn pgp0 pgp5 pgn0 pgn5 ngp0 ngp5 ngn0 ngn5
+let lpg = 0
+let lng = 0
+foreach dir rise fall
   foreach k 3 4 5
-    meas tran ta when v($nn)=$v20 rise=$k
-    meas tran tb when v($nn)=$v80 rise=$k
-    meas tran tc when v($nn)=$v80 fall=$k
-    meas tran td when v($nn)=$v20 fall=$k
-    let er = tb - ta
-    let ef = td - tc
-    if $nn = pgp0 or $nn = pgp5 or $nn = pgn0 or $nn = pgn5
-      if er > epg
-        let epg = er
+    meas tran t5 when v(pgp5)=$v50 $dir=$k
+    let t = t5 - 100e-12
+    set ts = "$&t"
+    foreach nn pgp0 pgp5
+      meas tran ta when v($nn)=$v20 td=$ts cross=1
+      meas tran tb when v($nn)=$v80 td=$ts cross=1
+      if abs(tb - ta) > epg
+        let epg = abs(tb - ta)
       end
-      if ef > epg
-        let epg = ef
+    end
+    meas tran t0 when v(pgp0)=$v50 td=$ts cross=1
+    meas tran t2 when v(pgp2)=$v50 td=$ts cross=1
+    if abs(t5 - t0) > lpg
+      let lpg = abs(t5 - t0)
+    end
+    if abs(t2 - t0) > lpg
+      let lpg = abs(t2 - t0)
+    end
+    meas tran t5 when v(pgn5)=$v50 $dir=$k
+    let t = t5 - 100e-12
+    set ts = "$&t"
+    foreach nn pgn0 pgn5
+      meas tran ta when v($nn)=$v20 td=$ts cross=1
+      meas tran tb when v($nn)=$v80 td=$ts cross=1
+      if abs(tb - ta) > epg
+        let epg = abs(tb - ta)
       end
-    else
-      if er > eng
-        let eng = er
+    end
+    meas tran t0 when v(pgn0)=$v50 td=$ts cross=1
+    meas tran t2 when v(pgn2)=$v50 td=$ts cross=1
+    if abs(t5 - t0) > lpg
+      let lpg = abs(t5 - t0)
+    end
+    if abs(t2 - t0) > lpg
+      let lpg = abs(t2 - t0)
+    end
+    meas tran t5 when v(ngp5)=$v50 $dir=$k
+    let t = t5 - 100e-12
+    set ts = "$&t"
+    foreach nn ngp0 ngp5
+      meas tran ta when v($nn)=$v20 td=$ts cross=1
+      meas tran tb when v($nn)=$v80 td=$ts cross=1
+      if abs(tb - ta) > eng
+        let eng = abs(tb - ta)
       end
-      if ef > eng
-        let eng = ef
+    end
+    meas tran t0 when v(ngp0)=$v50 td=$ts cross=1
+    meas tran t2 when v(ngp2)=$v50 td=$ts cross=1
+    if abs(t5 - t0) > lng
+      let lng = abs(t5 - t0)
+    end
+    if abs(t2 - t0) > lng
+      let lng = abs(t2 - t0)
+    end
+    meas tran t5 when v(ngn5)=$v50 $dir=$k
+    let t = t5 - 100e-12
+    set ts = "$&t"
+    foreach nn ngn0 ngn5
+      meas tran ta when v($nn)=$v20 td=$ts cross=1
+      meas tran tb when v($nn)=$v80 td=$ts cross=1
+      if abs(tb - ta) > eng
+        let eng = abs(tb - ta)
       end
+    end
+    meas tran t0 when v(ngn0)=$v50 td=$ts cross=1
+    meas tran t2 when v(ngn2)=$v50 td=$ts cross=1
+    if abs(t5 - t0) > lng
+      let lng = abs(t5 - t0)
+    end
+    if abs(t2 - t0) > lng
+      let lng = abs(t2 - t0)
     end
   end
 end
@@ -228,7 +297,7 @@ end
 meas tran ivdd avg i(VDD) from=1n to=7.4n
 meas tran ivdrv avg i(VDRVS) from=1n to=7.4n
 let pdrv = -1e3*ivdd*vvd
-let pvdrv = -1e3*ivdrv*0.87
+let pvdrv = -1e3*ivdrv*vdrv_nom
 * DIN edge at the splitter input
 meas tran ta when v(din)=$v20 rise=3
 meas tran tb when v(din)=$v80 rise=3
@@ -240,12 +309,16 @@ if td - tc > dine
 end
 let edge_pg_ps = 1e12*epg
 let edge_ng_ps = 1e12*eng
+let lag_pg_ps = 1e12*lpg
+let lag_ng_ps = 1e12*lng
 let skew_ps = 1e12*sk
 let skew_d_ps = 1e12*skd
 let delay_ps = 1e12*dly
 let din_edge_ps = 1e12*dine
 echo "edge_pg_ps = $&edge_pg_ps"
 echo "edge_ng_ps = $&edge_ng_ps"
+echo "lag_pg_ps = $&lag_pg_ps"
+echo "lag_ng_ps = $&lag_ng_ps"
 echo "skew_ps = $&skew_ps"
 echo "skew_d_ps = $&skew_d_ps"
 echo "delay_ps = $&delay_ps"

@@ -6,10 +6,8 @@ sign-off header (models, corner, seed), the netlist (the leaf cells, the leg arr
 extracted from its layout) and the parent cells (analog/heltra_io, replica, regulator,
 tx_analog without their .include lines, by benches/cal.py's functions), and runs them
 one after the other, one ngspice thread each:
-  search1, search2  tx_analog on transistors, codes by its own DC search: operating
-              points in data 1 at codes 0 and 31 give each array's conductance per
-              leg; the two codes either side of 50 ohm are tried, the nearer kept
-              (pick_codes below)
+  search      tx_analog on transistors, the codes nearest 50 ohm by the benches' DC
+              search in data 1 (benches/code_search.inc)
   regulator   tx_analog static in data 1 at those codes into 100 ohm and 0.5 pF pads
               (bleed and load current present): the rail VDRV (op), its output
               impedance Zout(f) (1 A AC injected at VDRV), the rejection v(VDRV)/v(VDD)
@@ -106,27 +104,6 @@ def wire_capacitance(netlist, cell="leg_array", port="OUT"):
     if count == 0:
         raise BenchError(f"the netlist's {cell} has no capacitor on {port}: not the extracted array")
     return total
-
-
-def pick_codes(z_at, candidates):
-    """The searched codes: for each array the candidate code whose V/I is nearest 50 ohm
-    (a tie goes to the lower code). z_at: {(kind, code): ohm}."""
-    out = {}
-    for kind in ("up", "dn"):
-        tried = [c for c in candidates[kind] if (kind, c) in z_at]
-        if not tried:
-            raise BenchError(f"no impedance of the {kind} array was measured")
-        out[kind] = min(tried, key=lambda c: (abs(z_at[(kind, c)] - heltra.TARGET_OHM), c))
-    return out
-
-
-def predicted_code(z0, z31):
-    """Conductance is linear in legs (16 at code 0, 47 at code 31): the code, as a real
-    number, where the array is 50 ohm."""
-    g0, g31 = 1.0 / z0, 1.0 / z31
-    if not g31 > g0:
-        raise BenchError(f"the array's conductance does not rise with code ({z0:.2f}, {z31:.2f} ohm)")
-    return 31.0 * (1.0 / heltra.TARGET_OHM - g0) / (g31 - g0)
 
 
 def slopes(delays, vdd, vdrv, step=SUPPLY_STEP):
@@ -245,30 +222,26 @@ class Run:
         return cal.ngspice(self.folder, name, f"* model bench: {name}\n" + self.base + body + ".end\n")
 
     def search(self):
-        """Transistor codes: data 1 operating points at codes 0 and 31, then the two codes
-        either side of each array's predicted code."""
-        def deck(name, pairs):
-            ctrl = [".control", "set num_threads=1", "save vdd vdrv txp txn vil#branch", "op",
-                    "let vhv = v(vdd)", 'set vh = "$&vhv"', f"echo \"start 0\" > {name}.out"]
-            for up, dn in pairs:
-                ctrl += set_codes(up, dn) + [
-                    "op", "let il = vil#branch", "let zu = (v(vdrv) - v(txp))/il", "let zd = v(txn)/il",
-                    f'echo "zu_{up} $&zu" >> {name}.out', f'echo "zd_{dn} $&zd" >> {name}.out']
-            # data 1: the DIN source held at 0, so the inverter drives DIN high
-            return tx_bench("VDINSRC dinsrc 0 0") + "\n".join(ctrl) + "\n.endc\n"
-        first = facts_of(self.ngspice("search1", deck("search1", [(0, 0), (31, 31)])),
-                         ("zu_0", "zu_31", "zd_0", "zd_31"))
-        cand = {}
-        for kind, key in (("up", "zu"), ("dn", "zd")):
-            c = int(math.floor(predicted_code(first[f"{key}_0"], first[f"{key}_31"])))
-            c = min(max(c, 0), 30)
-            cand[kind] = [c, c + 1]
-        second = facts_of(self.ngspice("search2", deck("search2", list(zip(cand["up"], cand["dn"])))),
-                          [f"zu_{c}" for c in cand["up"]] + [f"zd_{c}" for c in cand["dn"]])
-        z_at = {("up", c): second[f"zu_{c}"] for c in cand["up"]}
-        z_at |= {("dn", c): second[f"zd_{c}"] for c in cand["dn"]}
-        codes = pick_codes(z_at, cand)
-        return codes, {"z_up": z_at[("up", codes["up"])], "z_dn": z_at[("dn", codes["dn"])]}
+        """Transistor codes: the benches' DC search (benches/code_search.inc) in data 1."""
+        ctrl = [".control", "set num_threads=1", "save vdd vdrv txp txn vil#branch", "op",
+                "let vhv = v(vdd)", 'set vh = "$&vhv"',
+                # the base group on; the code groups' sources: level low = group enabled
+                "alter VENP0 dc = 0", "alter VENN0 dc = 0",
+                "set cs_su = VENP", "set cs_sd = VENN", "set cs_u1 = 0", "set cs_u0 = $vh",
+                "set cs_d1 = 0", "set cs_d0 = $vh", ".endc",
+                f".include {ROOT / 'benches' / 'code_search.inc'}",
+                ".control", 'echo "code_up $cs_pu" > search.out', 'echo "code_dn $cs_pd" >> search.out',
+                'echo "z_up $cs_zu" >> search.out', 'echo "z_dn $cs_zd" >> search.out', ".endc"]
+        # data 1: the DIN source held at 0, so the inverter drives DIN high
+        facts = facts_of(self.ngspice("search", tx_bench("VDINSRC dinsrc 0 0") + "\n".join(ctrl) + "\n"),
+                         ("code_up", "code_dn", "z_up", "z_dn"))
+        codes = {}
+        for kind in ("up", "dn"):
+            code = facts[f"code_{kind}"]
+            if code != int(code) or int(code) not in heltra.CODES:
+                raise BenchError(f"the search's {kind} code {code} is not a code")
+            codes[kind] = int(code)
+        return codes, {"z_up": facts["z_up"], "z_dn": facts["z_dn"]}
 
     def regulator(self, codes):
         lo, hi = BAND

@@ -38,22 +38,6 @@ def test_wire_capacitance_of_the_extracted_array():
         bench.wire_capacitance(".subckt other A\n.ends\n")
 
 
-@pytest.mark.parametrize("z18, z19, pick", [(50.3, 49.8, 19), (50.2, 49.7, 18)])
-def test_pick_codes_nearest_50_both_orders(z18, z19, pick):
-    z_at = {("up", 18): z18, ("up", 19): z19, ("dn", 18): z19 + 0.2, ("dn", 19): z18 - 0.8}
-    codes = bench.pick_codes(z_at, {"up": [18, 19], "dn": [18, 19]})
-    assert codes["up"] == pick
-    # the pull-down's pair is the other way round
-    assert codes["dn"] == (18 if abs(z19 + 0.2 - 50) < abs(z18 - 0.8 - 50) else 19)
-
-
-def test_predicted_code_of_ideal_legs():
-    assert bench.predicted_code(1700 / 16, 1700 / 47) == pytest.approx(18.0)
-    assert bench.predicted_code(1600 / 16, 1600 / 47) == pytest.approx(16.0)
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.predicted_code(30.0, 60.0)
-
-
 def test_slopes():
     d = {"nom": 300e-12, "vdd_lo": 310e-12, "vdd_hi": 290e-12, "vdrv_hi": 301e-12}
     k_vdd, k_vdrv = bench.slopes(d, 1.2, 0.87)

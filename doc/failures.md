@@ -300,3 +300,18 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   deck lacked the extracted array's rshunt option (benches/rshunt.inc), which every
   other deck holding the array carries. Fix: included; 1.5-1.9 min in the CI run
   at 1f4497d, the same figures (0.7146 at tt).
+- **drv bench: gate nets told apart by their waveforms, not their names.** In
+  ngspice's control language `if $nn = pgp0` compares the vectors v(pgp0) and
+  v(pgp0 or another net), not two names; the edge figures came out right only
+  because no two gate nets start at exactly the same operating-point voltage
+  (an equal start would have put an NG net's edges into edge_pg_ps). Fix: one loop
+  per kind of net; edge_pg_ps and edge_ng_ps unchanged (33.783 and 43.164 ps at tt,
+  extracted leg array).
+- **drv bench: the planted predriver slip gave failed measures, not a failed row.**
+  With the base group's final PMOS at 3.4 um (tests/faults), PG0 no longer finishes
+  its rise within a one-bit pulse, so the measures that count PG0's crossings
+  (rise=k) found nothing and the new group-lag rows were "not measured", which no
+  fault run counts as a catch. Fix: each edge is marked by group 5's own k-th
+  crossing and every other net's crossings are searched from 100 ps before the
+  mark, so a slow gate gives a long lag (its next crossing) instead of no value;
+  the healthy figures are the same to the last digit printed (tt).
