@@ -7,11 +7,15 @@ Heltra whole circuit: reset, calibration, then PRBS7 at 5 Gb/s into 100 ohm and 
 * The deck also prints the calibration's result (cal_done, cal_err, code_p,
 * code_n at the start of the data), when CAL_DONE rose, and the driver rail's
 * mean and peak-to-peak while sending.
-* Supplies are up from the start (the operating point); RST_N is released at
-* 1 us, TX_EN rises at 2 us and acts once CAL_DONE is high; the data start at
-* 16 us (benches/generated/din_5g.inc, made by tools/prbs.py).
+* Supplies are up from the start (the operating point); CAL_CLK starts at
+* 0.75 us, three cycles before RST_N is released at 1 us; TX_EN rises at 2 us and
+* acts once CAL_DONE is high (14.05 us: the legs come on at the next CAL_CLK edge,
+* 14.15 us); the data start at 14.5 us (benches/generated/din_5g.inc, made by
+* tools/prbs.py), after the rail's ~20 ns recovery from the legs' turn-on.
+* Largest time step 50 ns, half a CAL_CLK period: every clock and data edge is a
+* breakpoint of its source, and between them the circuit only settles.
 .param vdd0={vdd} t_vdd=1p tr_vdd=1p vdda0={vdda} t_vdda=1p tr_vdda=1p vdda1={vdda} t_vdda2=3p tr_vdda2=1p
-.param t_clk=50n t_rst=1u t_txen=2u
+.param t_clk=0.75u t_rst=1u t_txen=2u
 .include tx_bench.inc
 .include generated/din_5g.inc
 .csparam ui={ui} tdata={tdata} nwarm={nwarm} nprbs={nprbs} ntail={ntail} tstop={tstop}
@@ -23,7 +27,7 @@ shell ln -sf $ROOT/build/logic/heltra_logic.vvp heltra_logic.vvp
 save txp txn vdrv caldone calerr vdd vdda i(VDD) i(VDDA)
 + xtx.code_p0 xtx.code_p1 xtx.code_p2 xtx.code_p3 xtx.code_p4
 + xtx.code_n0 xtx.code_n1 xtx.code_n2 xtx.code_n3 xtx.code_n4
-tran 10p $&tstop 0 10n
+tran 10p $&tstop 0 50n
 * power of the IP: both of its supplies
 let ptot = -(v(vdd)*i(VDD) + v(vdda)*i(VDDA))
 let tend = tstop - 2*ntail*ui

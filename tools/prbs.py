@@ -35,7 +35,7 @@ def write_include(path, ui, start):
 # Unit interval and data start for each top bench. top calibrates first (CAL_DONE
 # about 13 us after RST_N) and sends once TX_EN has acted; top8g sets its codes by a
 # DC search and starts after the regulator's own settling.
-RATES = {"5g": (200e-12, 16e-6), "8g": (125e-12, 20e-9)}
+RATES = {"5g": (200e-12, 14.5e-6), "8g": (125e-12, 20e-9)}
 
 
 def main():
