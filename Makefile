@@ -87,7 +87,7 @@ signoff: logic gds
 
 test: setup
 	$(MAKE) tables stimuli ratings logic logic-test unit signoff
-	@echo "---- signoff/pending (what is not met or not built) ----"
+	@echo "signoff/pending, what is not met or not built:"
 	@cat signoff/pending
 
 # the crossings, once and outside CI: each block's shortest bench at the corners

@@ -16,7 +16,7 @@
 .include leg_pu.sp
 .include leg_pd.sp
 .subckt leg_array VDRV VSS OUT PG0 PG1 PG2 PG3 PG4 PG5 NG0 NG1 NG2 NG3 NG4 NG5
-* ---- pull-up legs ----
+* pull-up legs
 * group 0: 16 leg(s)
 XU0_00 VDRV VSS PG0 OUT leg_pu
 XU0_01 VDRV VSS PG0 OUT leg_pu
@@ -70,7 +70,7 @@ XU5_12 VDRV VSS PG5 OUT leg_pu
 XU5_13 VDRV VSS PG5 OUT leg_pu
 XU5_14 VDRV VSS PG5 OUT leg_pu
 XU5_15 VDRV VSS PG5 OUT leg_pu
-* ---- pull-down legs ----
+* pull-down legs
 * group 0: 16 leg(s)
 XD0_00 VSS NG0 OUT leg_pd
 XD0_01 VSS NG0 OUT leg_pd

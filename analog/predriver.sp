@@ -31,7 +31,7 @@ XCDN DN VSS cparasitic c=9f
 * shared inverter for the NG side: FO ~3.5 into the six NANDs (~105 um of gate)
 XNDN DN D VSS VSS sg13_lv_nmos w=11u l=0.13u ng=6 as=2.64p ad=2.09p ps=17.55u pd=13.28u
 XPDN DN D VDD VDD sg13_lv_pmos w=17u l=0.13u ng=9 as=3.513p ad=3.513p ps=22.61u pd=22.61u
-* ---- group 0: 16 leg(s); sizes 1.00 (PG) / 1.00 (NG) of the 16-leg group's ----
+* group 0: 16 leg(s); sizes 1.00 (PG) / 1.00 (NG) of the 16-leg group's
 * NAND: PA = !(D & ENP); D nearest the output (it switches, ENP is static);
 * stacked NMOS 1x the PMOS; FO ~2.5 into the middle stage
 XNA0A PA0 D SA0 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -59,7 +59,7 @@ XPNF0 NG0 NA0 VDD VDD sg13_lv_pmos w=46u l=0.13u ng=23 as=9.04p ad=9.04p ps=57.0
 * wire loads: middle-stage nets, ~20 um in group 0, shorter in the small groups
 XCPB0 PB0 VSS cparasitic c=3f
 XCNA0 NA0 VSS cparasitic c=3f
-* ---- group 1: 1 leg(s); sizes 0.09 (PG) / 0.09 (NG) of the 16-leg group's ----
+* group 1: 1 leg(s); sizes 0.09 (PG) / 0.09 (NG) of the 16-leg group's
 XNA1A PA1 D SA1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNA1B SA1 ENP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPA1A PA1 D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -76,7 +76,7 @@ XNNF1 NG1 NA1 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.3
 XPNF1 NG1 NA1 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=3 as=1.2p ad=1.2p ps=8.107u pd=8.107u
 XCPB1 PB1 VSS cparasitic c=1f
 XCNA1 NA1 VSS cparasitic c=1f
-* ---- group 2: 2 leg(s); sizes 0.15 (PG) / 0.15 (NG) of the 16-leg group's ----
+* group 2: 2 leg(s); sizes 0.15 (PG) / 0.15 (NG) of the 16-leg group's
 XNA2A PA2 D SA2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNA2B SA2 ENP2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPA2A PA2 D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,7 +93,7 @@ XNNF2 NG2 NA2 VSS VSS sg13_lv_nmos w=5.5u l=0.13u ng=3 as=1.32p ad=1.32p ps=8.77
 XPNF2 NG2 NA2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XCPB2 PB2 VSS cparasitic c=1f
 XCNA2 NA2 VSS cparasitic c=1f
-* ---- group 3: 4 leg(s); sizes 0.28 (PG) / 0.28 (NG) of the 16-leg group's ----
+* group 3: 4 leg(s); sizes 0.28 (PG) / 0.28 (NG) of the 16-leg group's
 XNA3A PA3 D SA3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XNA3B SA3 ENP3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XPA3A PA3 D VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -110,7 +110,7 @@ XNNF3 NG3 NA3 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=5 as=1.98p ad=1.98p ps=13u pd
 XPNF3 NG3 NA3 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 XCPB3 PB3 VSS cparasitic c=1f
 XCNA3 NA3 VSS cparasitic c=1f
-* ---- group 4: 8 leg(s); sizes 0.52 (PG) / 0.52 (NG) of the 16-leg group's ----
+* group 4: 8 leg(s); sizes 0.52 (PG) / 0.52 (NG) of the 16-leg group's
 XNA4A PA4 D SA4 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XNA4B SA4 ENP4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XPA4A PA4 D VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
@@ -127,7 +127,7 @@ XNNF4 NG4 NA4 VSS VSS sg13_lv_nmos w=16.5u l=0.13u ng=9 as=3.41p ad=3.41p ps=22.
 XPNF4 NG4 NA4 VDD VDD sg13_lv_pmos w=25u l=0.13u ng=13 as=5.038p ad=5.038p ps=32.16u pd=32.16u
 XCPB4 PB4 VSS cparasitic c=2f
 XCNA4 NA4 VSS cparasitic c=2f
-* ---- group 5: 16 leg(s); sizes 1.00 (PG) / 1.00 (NG) of the 16-leg group's ----
+* group 5: 16 leg(s); sizes 1.00 (PG) / 1.00 (NG) of the 16-leg group's
 XNA5A PA5 D SA5 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNA5B SA5 ENP5 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XPA5A PA5 D VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -13,7 +13,7 @@
 * Load: each output drives one predriver's input (~50 um of gate, ~75 fF) over
 * ~100 um of wire.
 .subckt splitter DIN D DB VDD VSS
-* ---- true path ----
+* true path
 * first inverter: FO ~2 into the gate and the output inverter (6/12 um; DIN sees
 * 27 um of gate with the complement path)
 XNTA A DIN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
@@ -26,15 +26,15 @@ XPTG B VSS A VDD sg13_lv_pmos w=13.5u l=0.13u ng=7 as=2.854p ad=2.854p ps=18.39u
 * a long run never crossed the output's mid level in benches/drv.sp
 XNTB D B VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 XPTB D B VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-* ---- complement path: the same output size as the true path; its first two
-* inverters are about half the true path's first, which drives the gate and a larger load ----
+* complement path: the same output size as the true path; its first two
+* inverters are about half the true path's first, which drives the gate and a larger load
 XNC1 C1 DIN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XPC1 C1 DIN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XNC2 C2 C1 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
 XPC2 C2 C1 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=4 as=1.723p ad=1.235p ps=11.87u pd=8.02u
 XNC3 DB C2 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 XPC3 DB C2 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-* ---- balance: weak cross-coupled pairs (inner nets, then outputs) ----
+* balance: weak cross-coupled pairs (inner nets, then outputs)
 XNXI1 C2 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPXI1 C2 B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNXI2 B C2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

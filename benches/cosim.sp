@@ -36,7 +36,7 @@ Heltra cosim bench: the calibration logic in d_cosim, its bit order and timing
 
 VDD vdd 0 {vdd}
 
-* ---------------- logic inputs: PWL (inverted) through kit inverters ----------------
+* logic inputs: PWL (inverted) through kit inverters
 VCLKS clks 0 PULSE({vdd} 0 50n 50p 50p 49.95n 100n)
 VRSTS rsts 0 PWL(0 {vdd} 320n {vdd} 320.05n 0)
 VTXS  txs  0 PWL(0 {vdd} 1u {vdd} 1.00005u 0)
@@ -50,7 +50,7 @@ XMRSP rst_n rstsr vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 XMTXN tx_en txsr 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTXP tx_en txsr vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---------------- bench stand-in for replica and comparator ----------------
+* bench stand-in for replica and comparator
 Bcd cdv 0 V='(v(o35)>0.6)*64+(v(o34)>0.6)*32+(v(o33)>0.6)*16+(v(o32)>0.6)*8+(v(o31)>0.6)*4+(v(o30)>0.6)*2+(v(o29)>0.6)*1'
 Bcu cuv 0 V='(v(o28)>0.6)*64+(v(o27)>0.6)*32+(v(o26)>0.6)*16+(v(o25)>0.6)*8+(v(o24)>0.6)*4+(v(o23)>0.6)*2+(v(o22)>0.6)*1'
 Bwant want 0 V='v(o39)>0.6 ? (v(o38)>0.6 ? (v(o40)>0.6)*(16+v(cuv)/4 < t2) : (v(o41)>0.6)*(16+v(cdv)/4 < t1)) : 1'
@@ -64,7 +64,7 @@ XMC1P cmpb cmpr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMC2N cmp cmpb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2P cmp cmpb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---------------- the logic ----------------
+* the logic
 * bridges as in analog/heltra_io.sp; d_cosim delay = a kit flip-flop's clock to output.
 * adc_bridge has one threshold (in_low = in_high): with a band between them it
 * passes each slow edge as 0 -> X -> 1, and Icarus counts 0 -> X and X -> 1

@@ -46,13 +46,13 @@ Heltra drift: impedance after calibration when the die warms and VDD falls
 .include ../analog/bias.sp
 .include ../analog/regulator.sp
 
-* ---- supplies: VSUP is set by the control block (1.32 V or 1.08 V); v(vdd) is
+* supplies: VSUP is set by the control block (1.32 V or 1.08 V); v(vdd) is
 * the chip's pin
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 0.05
 VDDA vdda 0 {vdda}
 
-* ---- reference and bias current
+* reference and bias current
 VR   vr 0 {vdrv_nom}
 RR   vr vref 1k
 IREF 0 nref 10u
@@ -60,10 +60,10 @@ XMR  nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMI  ibias nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB   ibias bpa bpc vdda 0 bias
 
-* ---- regulator: the loop-break point (EAO, PG) is one net, as in tx_analog
+* regulator: the loop-break point (EAO, PG) is one net, as in tx_analog
 XREG vref vdrv vdd vdda 0 bpa gpass gpass regulator
 
-* ---- BPC's load: the comparator's four hv PMOS gates on it (4x2, 2x2, 1x4 and
+* BPC's load: the comparator's four hv PMOS gates on it (4x2, 2x2, 1x4 and
 * 0.5x8 um, 20 um2) as one hv PMOS of the same gate area, source, drain and bulk at VDDA.
 * The comparator itself is left out: after calibration it is powered down, it
 * loads BPC with these gates only, and its floating off nodes sent every
@@ -71,7 +71,7 @@ XREG vref vdrv vdd vdda 0 bpa gpass gpass regulator
 * (~2.6 s each at tt, against ~0.6 s without it).
 XCMPL bpc vdda vdda vdda sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* ---- the two outputs and the termination
+* the two outputs and the termination
 XARRP vdrv 0 txp pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 leg_array
 XARRN vdrv 0 txn pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 leg_array
 * strap and pad wire loads as in tx_analog
@@ -96,7 +96,7 @@ set cs_u0 = 0
 set cs_d1 = 0
 .endc
 
-* ---- direction cold: find at 0 C, 1.32 V; measure at 85 C, 1.08 V; tcheck
+* direction cold: find at 0 C, 1.32 V; measure at 85 C, 1.08 V; tcheck
 .control
 option temp=0
 alter VSUP dc = 1.32
@@ -169,7 +169,7 @@ foreach ph 1 2 3
 end
 .endc
 
-* ---- direction hot: find at 85 C, 1.08 V; measure at 0 C, 1.32 V
+* direction hot: find at 85 C, 1.08 V; measure at 0 C, 1.32 V
 .control
 option temp=85
 alter VSUP dc = 1.08

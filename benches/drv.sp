@@ -42,7 +42,7 @@ VDRVS vdrvs 0 {vdrv_nom}
 RDRV vdrvs vdrv 0.5
 CDEC vdrv 0 30p
 
-* ---- DIN: PWL through 100 ohm into a kit inverter ----
+* DIN: PWL through 100 ohm into a kit inverter
 VDINS dins 0 PWL(
 + 0p 0
 + 290p 0
@@ -92,7 +92,7 @@ RDINS dins dinr 100
 XMDN din dinr 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMDP din dinr vddb vddb sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* ---- the block under test ----
+* the block under test
 XSPL din d db vdd 0 splitter
 XPREP d ep0 ep1 ep2 ep3 ep4 ep5 en0 en1 en2 en3 en4 en5
 + pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 vdd 0 predriver
@@ -101,7 +101,7 @@ XPREN db ep0 ep1 ep2 ep3 ep4 ep5 en0 en1 en2 en3 en4 en5
 XARRP vdrv 0 txp pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 leg_array
 XARRN vdrv 0 txn pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 leg_array
 
-* ---- enables: code 18 (bits 1 and 4: groups 2 and 5) plus the base group 0 ----
+* enables: code 18 (bits 1 and 4: groups 2 and 5) plus the base group 0
 VEP0 ep0 0 {vdd}
 VEP1 ep1 0 0
 VEP2 ep2 0 {vdd}
@@ -115,7 +115,7 @@ VEN3 en3 0 0
 VEN4 en4 0 0
 VEN5 en5 0 {vdd}
 
-* ---- pads and line ----
+* pads and line
 CPADP txp 0 0.5p
 CPADN txn 0 0.5p
 RLOAD txp txn 100

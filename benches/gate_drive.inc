@@ -60,7 +60,7 @@ XINGN4P ngn4 ingn4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=1
 XINGN4N ngn4 ingn4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XINGN5P ngn5 ingn5 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
 XINGN5N ngn5 ingn5 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* ---- bench inputs of the inverters, each through 1 kohm (set by the control block)
+* bench inputs of the inverters, each through 1 kohm (set by the control block)
 VPGP0 spgp0 0 0
 RPGP0 spgp0 ipgp0 1k
 VPGP1 spgp1 0 0

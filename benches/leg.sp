@@ -13,12 +13,13 @@ Heltra leg array: output impedance against code, drift after calibration, output
 * the calibration code 18).
 * the extracted leg array's simulator option (why: benches/rshunt.inc)
 .include rshunt.inc
+.include vdrv_nom.inc
 
 VDD  vdd 0 {vdd}
-* driver rail from a bench source at the regulated level
-VDRV vdrv 0 0.87
+* driver rail from a bench source at the rail's nominal level
+VDRV vdrv 0 {vdrv_nom}
 * Thevenin equivalent of the termination and the other output
-VCM  vcm 0 0.435 ac 1
+VCM  vcm 0 {vdrv_nom/2} ac 1
 RT   vcm out 50
 
 XA vdrv 0 out pg0 pg1 pg2 pg3 pg4 pg5 ng0 ng1 ng2 ng3 ng4 ng5 leg_array
@@ -45,7 +46,7 @@ op
 let vdval = v(vdd)
 set vdv = "$&vdval"
 
-* ---- impedance at codes 16 and 31, each side (0 pull-down, 1 pull-up) ----
+* impedance at codes 16 and 31, each side (0 pull-down, 1 pull-up)
 foreach sd 0 1
   foreach cd 16 31
     let c = $cd
@@ -89,7 +90,7 @@ let count_up = 32 + 15*(1/50 - 1/$z_1_16)/(1/$z_1_31 - 1/$z_1_16)
 echo "count_dn = $&count_dn"
 echo "count_up = $&count_up"
 
-* ---- output capacitance: pull-down on at code 18 (34 legs), AC at the pad ----
+* output capacitance: pull-down on at code 18 (34 legs), AC at the pad
 * code 18 = bits 1 and 4 (groups 2 and 5); all PG high (off)
 foreach g 0 1 2 3 4 5
   alter VPG$g dc = $vdv
@@ -105,7 +106,7 @@ let yout = -i(VCM)/v(out)
 let cout_ff = imag(yout)/(2*pi*2.5e9)*1e15
 echo "cout_ff = $&cout_ff"
 
-* ---- drift of one held code (18, 34 legs) from 0 C/1.32 V to 85 C/1.08 V ----
+* drift of one held code (18, 34 legs) from 0 C/1.32 V to 85 C/1.08 V
 * pull-down: groups 0, 2, 5 of NG at the supply of the moment, PG all off
 option temp=0
 alter VDD dc = 1.32

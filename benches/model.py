@@ -64,7 +64,7 @@ SUPPLY_STEP = 0.02         # +-2 % on VDD, +2 % on VDRV for the delay slopes
 BenchError = cal.BadInput
 
 
-# ---------------------------------------------------------------- reading results
+# reading results
 def read_columns(text, names):
     """The named columns of an ngspice wrdata text (heltra_py.wrdata); a bad file raises BenchError."""
     return wrdata.read_columns(text, names, error=BenchError)
@@ -152,7 +152,7 @@ def predriver_figures(facts):
     return out
 
 
-# ---------------------------------------------------------------- deck pieces
+# deck pieces
 def group_bits(code):
     """Group enables of a code: group 0 (the base) always, group k = 1..5 for bit k-1."""
     if code not in heltra.CODES:
@@ -212,7 +212,7 @@ def eye_bits():
     return prbs.prbs7(prbs.WARMUP + prbs.PERIOD) + [1] * N_TAIL + [0] * N_TAIL
 
 
-# ---------------------------------------------------------------- decks
+# decks
 class Run:
     def __init__(self, folder, header, netlist):
         self.folder = folder
@@ -399,7 +399,7 @@ class Run:
         return result
 
 
-# ---------------------------------------------------------------- the model at this corner
+# the model at this corner
 def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre, noise):
     k_vdd, k_vdrv = slopes({n: 0.5 * (pre[f"delay_rise_{n}"] + pre[f"delay_fall_{n}"])
                             for n in ("nom", "vdd_lo", "vdd_hi", "vdrv_hi")}, vdd, reg["vdrv_v"])

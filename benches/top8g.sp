@@ -18,7 +18,7 @@ Heltra at 8 Gb/s: codes from a DC search, then PRBS7 into 100 ohm and 0.5 pF per
 .include generated/din_8g.inc
 .csparam ui={ui} tdata={tdata} nwarm={nwarm} nprbs={nprbs} ntail={ntail} tstop={tstop}
 
-* ---- supplies and references (bench) ----
+* supplies and references (bench)
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdda}
 VDDB vddb 0 {vdd}
@@ -29,19 +29,19 @@ XMR  nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMI  ibias nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 RREF vdrv rref 150
 
-* ---- line: 100 ohm differential termination (VIL reads its current), 0.5 pF per pad ----
+* line: 100 ohm differential termination (VIL reads its current), 0.5 pF per pad
 VIL  txp tl 0
 RT   tl txn 100
 CPP  txp 0 0.5p
 CPN  txn 0 0.5p
 
-* ---- DIN: the PRBS7 source, plus a bench offset VDSH that the search uses to
+* DIN: the PRBS7 source, plus a bench offset VDSH that the search uses to
 * hold DIN high (VDSH = -vdd) or low (0); 0 during the transient
 VDSH dinx dinsrc 0
 XDN din dinx 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 XDP din dinx vddb vddb sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* ---- main enables: bench levels into kit-device inverters (source high = enable low)
+* main enables: bench levels into kit-device inverters (source high = enable low)
 .subckt benchinv A Y VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

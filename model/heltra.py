@@ -56,7 +56,7 @@ class BadParams(Exception):
     pass
 
 
-# ---------------------------------------------------------------- parameters
+# parameters
 def check_params(params):
     """The parameters as a dict of floats and numpy curves; raises BadParams on any fault."""
     if not isinstance(params, dict):
@@ -119,7 +119,7 @@ def load_params(path):
     return check_params(raw)
 
 
-# ---------------------------------------------------------------- legs and arrays
+# legs and arrays
 def leg_parts(params, kind, v_across):
     """Unit leg at the voltage v_across across it (pull-up: VDRV - V(pad); pull-down: V(pad)):
     (R_leg, R_switch, R_rppd), interpolated in the leg sweep (benches/model.py, deck legs).
@@ -152,7 +152,7 @@ def code_step_pct(code):
     return 100.0 / (BASE_LEGS + np.asarray(code))
 
 
-# ---------------------------------------------------------------- DC levels
+# DC levels
 def dc_levels(vdrv, z_up, z_dn, r_load=R_LOAD):
     """Lecture notes, section Levels (R_up || R_dn -> the off side open): one pull-up,
     the load and one pull-down in series from VDRV: I = VDRV / (Z_up + R_load + Z_dn),
@@ -185,7 +185,7 @@ def operating_point(params, codes=None):
             "r_poly_up": r_up[2], "r_poly_dn": r_dn[2], **dc}
 
 
-# ---------------------------------------------------------------- transient
+# transient
 def ramp(t, t0, rise):
     """A linear transition from 0 to 1 over [t0, t0 + rise]."""
     if rise <= 0:
@@ -359,7 +359,7 @@ def eye(params, ui, bits=None, nwarm=prbs.WARMUP, nprbs=prbs.PERIOD, ntail=4, op
             "ripple_vpp": ripple, "tau_d": w["tau_d"]}
 
 
-# ---------------------------------------------------------------- jitter and noise
+# jitter and noise
 def ripple_jitter_ps_per_mv(params, f):
     """Jitter (ps peak-to-peak) per mV of VDD ripple at frequency f: the ripple moves the
     predrivers' delay directly (k_vdd, s/V) and through VDRV (k_vdrv times the measured

@@ -16,7 +16,7 @@ def text(name):
     return (CASES / name).read_text()
 
 
-# ---- timing: the worst of setup and hold, in both orders and both signs ----
+# timing: the worst of setup and hold, in both orders and both signs
 def test_hold_below_setup_picks_hold():
     assert ff.parse_timing(text("timing_slow_hold_worst.rpt"), "slow") == pytest.approx(0.2188)
 
@@ -57,7 +57,7 @@ def test_twice_the_same_line_fails():
         ff.parse_timing(t, "slow")
 
 
-# ---- routing: the last count of each, not the first ----
+# routing: the last count of each, not the first
 def test_route_log_clean():
     assert ff.parse_route_log(text("route_clean.log")) == (0, 0)
 
@@ -72,7 +72,7 @@ def test_bad_route_log_fails(case):
         ff.parse_route_log(text(case))
 
 
-# ---- KLayout DRC ----
+# KLayout DRC
 def test_drc_counts_items():
     assert ff.parse_klayout_drc(text("drc_two.lyrdb")) == 2
     assert ff.parse_klayout_drc(text("drc_clean.lyrdb")) == 0
@@ -92,7 +92,7 @@ def test_drc_cut_off_fails():
         ff.parse_klayout_drc(text("drc_cut_off.lyrdb"))
 
 
-# ---- the command: its printed figures, and exit 1 on a missing report ----
+# the command: its printed figures, and exit 1 on a missing report
 def run(*args):
     return subprocess.run([sys.executable, str(ROOT / "flow" / "flow_figures.py"), *args],
                           capture_output=True, text=True)

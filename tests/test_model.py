@@ -34,7 +34,7 @@ def ideal_params(r_leg=1700.0, c_node=None, zout_ohm=1e-9, **changes):
     return params
 
 
-# ---------------------------------------------------------------- legs, codes, swing
+# legs, codes, swing
 def test_ideal_legs_give_r_over_n():
     assert heltra.array_impedance(1700.0, 18) == pytest.approx(50.0)
     assert heltra.array_impedance(1600.0, 0) == pytest.approx(100.0)
@@ -92,7 +92,7 @@ def test_leg_resistance_depends_on_the_driven_level():
     assert op["z_up"] == pytest.approx(op["r_leg_up"] / 34)
 
 
-# ---------------------------------------------------------------- eye
+# eye
 def test_single_pole_eye_closed_form():
     """Ideal legs at 50 ohm, a step source: each side is 25 ohm (50 ohm source and half
     the load) onto C, so tau = 25 C. With tau = UI/3 the worst bits (a single one after
@@ -159,7 +159,7 @@ def test_edges_of_each_direction():
                                                  1e-9 + 4 * UI + 305e-12])
 
 
-# ---------------------------------------------------------------- ripple
+# ripple
 def test_ripple_through_a_resistive_rail():
     p = heltra.check_params(ideal_params(zout_ohm=0.5))
     t = np.arange(0, 20e-9, 2e-12)
@@ -203,7 +203,7 @@ def test_resistive_rail_spikes_only_at_transitions():
     assert spiky["eye_v"] == pytest.approx(quiet["eye_v"], rel=2e-3)
 
 
-# ---------------------------------------------------------------- jitter and noise
+# jitter and noise
 def test_ripple_jitter_direct_and_through_the_rail():
     p = heltra.check_params(ideal_params(k_vdd_s_per_v=1e-9))      # 1 ps per mV
     assert heltra.ripple_jitter_ps_per_mv(p, 1e6) == pytest.approx(2.0)
@@ -223,7 +223,7 @@ def test_kt_over_c():
     assert heltra.thermal_noise_kt_c(27.0, 1e-12) == pytest.approx(64.37e-6, rel=1e-3)
 
 
-# ---------------------------------------------------------------- parameters file
+# parameters file
 def test_parameters_file_round_trip(tmp_path):
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(ideal_params()))
