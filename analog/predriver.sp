@@ -8,7 +8,7 @@
 * Structure: every gate net is three stages from D.
 *   PG side: NAND(D, ENPk) -> inverter -> inverter -> PGk
 *   NG side: D -> one shared inverter DN -> NAND(DN, ENNk) -> inverter -> NGk
-* Every stage works at fan-out ~2-3.5: the splitter and both predrivers draw 8.39 mW
+* Every stage works at fan-out ~2-3.5: the splitter and both predrivers draw 8.38 mW
 * at tt (drv bench, extracted leg array; five stages at fan-out ~2 drew more, see
 * the failure notes). The NG side needs no NOR and no enable inverters.
 * The final stages are NMOS-strong: PG and NG fall early and rise late, which

@@ -123,7 +123,8 @@ RLOAD txp txn 100
 .control
 set num_threads=1
 save din d db txp txn vdd i(VDD) i(VDRVS) pgp0 pgp2 pgp5 pgn0 pgn2 pgn5 ngp0 ngp2 ngp5 ngn0 ngn2 ngn5
-tran 1p 7.8n 0 1p
+* largest step 2 ps: ten or more points on the fastest gate edge (24 ps 20-80 % at ff_cold)
+tran 1p 7.8n 0 2p
 * Edges are counted from t = 0 (DIN starts high, every net at its operating
 * point), so the k-th rise of DIN, D, TXP and of the differential and the k-th
 * fall of DB and TXN belong to the same data edge at any delay. In the 32-bit

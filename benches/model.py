@@ -301,7 +301,9 @@ class Run:
         # DIN: low, then rises at 0.3 ns, falls at 1.3 ns, rises at 2.3 ns, falls at 3.3 ns: runs of
         # five bits, so that a gate whose edge is several times slower than the design's (a
         # slip in a final stage) still completes each edge and is measured, not lost; the run
-        # ends 1.2 ns after the last edge (the delay is ~0.29 ns at tt and longer at ss)
+        # ends 1.2 ns after the last edge (the delay is ~0.29 ns at tt and longer at ss).
+        # Largest step 2 ps: ten or more points on the fastest gate edge (24 ps 20-80 % at
+        # ff_cold, drv bench)
         bits = [0] + [1] * 5 + [0] * 5 + [1] * 5 + [0] * 6
         body = ["VDD vdd 0 {vdd}", "VDDB vddb 0 {vdd}", f"VDRVS vdrvs 0 {vdrv:.6f}", "RDRV vdrvs vdrv 0.5",
                 "CDEC vdrv 0 30p", din_pwl(bits, UI, 0.1e-9, name="VDINS", node="dins"),
@@ -325,7 +327,7 @@ class Run:
                 'echo "vdd_nom $&vnom" > predriver.out']
         for name, fv, fd in PREDRIVER_RUNS:
             ctrl += [f"let x = {fv}*$vn", "alter VDD dc = $&x", f"alter VDRVS dc = {vdrv * fd:.6f}",
-                     "tran 1p 4.5n 0 1p", "let vdf = v(txp) - v(txn)",
+                     "tran 1p 4.5n 0 2p", "let vdf = v(txp) - v(txn)",
                      "let mp = (vecmax(v(txp)) + vecmin(v(txp)))/2", "let mn = (vecmax(v(txn)) + vecmin(v(txn)))/2",
                      'set mp = "$&mp"', 'set mn = "$&mn"']
             meas = [(f"din_r{k}", f"v(din)=$h rise={k}") for k in (1, 2)]
