@@ -45,3 +45,15 @@ def test_search_finds_the_nearest_code(tmp_path, r_up, r_dn):
     assert (int(pu), int(pd)) == (cu, cd)
     assert float(zu) == pytest.approx(zu_true, rel=1e-4)
     assert float(zd) == pytest.approx(zd_true, rel=1e-4)
+
+
+@pytest.mark.parametrize("setting", ["set cs_su = VEU", "set cs_d0 = 1.2"])
+def test_a_missing_setting_gives_errors(tmp_path, setting):
+    # ngspice goes on after a control-language error, so the error lines are what void the
+    # run (the sign-off and benches/model.py fail a run whose log holds them)
+    text = deck(1700, 1650)
+    assert setting + "\n" in text
+    path = tmp_path / "search.sp"
+    path.write_text(text.replace(setting + "\n", ""))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert re.search(r"^Error: cs_\w+: no such variable", done.stdout + done.stderr, re.MULTILINE)
