@@ -315,3 +315,15 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   crossing and every other net's crossings are searched from 100 ps before the
   mark, so a slow gate gives a long lag (its next crossing) instead of no value;
   the healthy figures are the same to the last digit printed (tt).
+- **Top bench over its share of the CI budget.** 5.7-6.4 min a run in the CI run
+  (2.99 CPU minutes at tt alone): the data waited 1.95 us after the legs came on
+  (14.15 us), CAL_CLK ran 0.95 us before RST_N was released, and the 10 ns largest
+  step put about ten steps into every quiet CAL_CLK period. Fix: data at 14.5 us,
+  CAL_CLK from 0.75 us (same phase, RST_N still at 1 us), largest step 50 ns;
+  2.41 CPU minutes at tt, 2.60 at ss_hot (3.05 before), the same figures.
+- **Planted predriver slip caught only by the longest command bench.** The PG0 slip
+  was aimed at model_eye, so the fault run was the model bench at every corner
+  (most of 750 s of fault runs). Fix: aimed at drv_group_lag_pg on the drv bench
+  (lag 1570 ps at tt against 25 ps), 0.44 CPU minutes a corner; the model bench's
+  predriver and the drv bench take a 2 ps largest step (1 ps before), which moved
+  their times by 0.12 ps at most (model_eye 0.3308 to 0.3285 % at tt).
