@@ -2,8 +2,9 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 * DIN from a PWL source (20 ps ramps) through 100 ohm into a kit inverter (the
 * serializer's output stage, on its own bench supply VDDB), then the splitter;
 * D drives the TXP predriver, DB the TXN predriver, each into one leg_array. The
-* pads carry 0.5 pF each and a 100 ohm differential load. VDRV is a bench 0.87 V
-* source through 0.5 ohm with 30 pF of decoupling (the regulator's C_DEC).
+* pads carry 0.5 pF each and a 100 ohm differential load. VDRV is a bench source
+* at the rail's nominal level (benches/vdrv_nom.inc) through 0.5 ohm with 30 pF of
+* decoupling (the regulator's C_DEC).
 * Enables: code 18 on both sides (groups 0, 2 and 5: 16 + 2 + 16 = 34 legs).
 * Pattern: 1 0 1 0 (warm-up), then 32 bits with 16 transitions (transition
 * density 1/2, as PRBS7), runs of four ones and four zeros, then 1 0; 200 ps bit.
@@ -11,6 +12,12 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  edge_pg_ps, edge_ng_ps  worst 20-80% edge of the 16-leg group gate nets (PG0,
 *                          PG5, NG0, NG5 of both outputs), three rises and three
 *                          falls in the window
+*  lag_pg_ps, lag_ng_ps    worst |t(group k's gate) - t(base group's gate)| at
+*                          VDD/2 at the same data edge, over the enabled code groups
+*                          (2 and 5), both outputs, three rises and three falls: the
+*                          groups of one side must switch together (the architecture,
+*                          Next, FFE by leg allocation: a 50 ps lag between groups
+*                          lost single bits at ss_hot); project row drv_group_lag
 *  skew_ps                 worst |t(TXP at mid) - t(TXN at mid)| over the window's
 *                          edges, each output's mid level halfway between its
 *                          own settled levels
@@ -20,19 +27,22 @@ Heltra driver path: splitter and two predrivers into two leg arrays, 100 ohm and
 *  p_drv_mw                average power from VDD (splitter + both predrivers)
 *                          over the 32-bit window
 *  p_vdrv_mw               average power from the VDRV source (legs and crowbar)
+*                          at the nominal rail level
 *  swing_mvppd             differential peak-to-peak, settled, at the ends of the
 *                          four-bit runs
 *  din_edge_ps             20-80% edge of DIN at the splitter input
 * the extracted leg array's simulator option (why: benches/rshunt.inc)
 .include rshunt.inc
+.include vdrv_nom.inc
+.csparam vdrv_nom={vdrv_nom}
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}
-VDRVS vdrvs 0 0.87
+VDRVS vdrvs 0 {vdrv_nom}
 RDRV vdrvs vdrv 0.5
 CDEC vdrv 0 30p
 
-* ---- DIN: PWL through 100 ohm into a kit inverter ----
+* DIN: PWL through 100 ohm into a kit inverter
 VDINS dins 0 PWL(
 + 0p 0
 + 290p 0
@@ -82,7 +92,7 @@ RDINS dins dinr 100
 XMDN din dinr 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XMDP din dinr vddb vddb sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* ---- the block under test ----
+* the block under test
 XSPL din d db vdd 0 splitter
 XPREP d ep0 ep1 ep2 ep3 ep4 ep5 en0 en1 en2 en3 en4 en5
 + pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 vdd 0 predriver
@@ -91,7 +101,7 @@ XPREN db ep0 ep1 ep2 ep3 ep4 ep5 en0 en1 en2 en3 en4 en5
 XARRP vdrv 0 txp pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 leg_array
 XARRN vdrv 0 txn pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 leg_array
 
-* ---- enables: code 18 (bits 1 and 4: groups 2 and 5) plus the base group 0 ----
+* enables: code 18 (bits 1 and 4: groups 2 and 5) plus the base group 0
 VEP0 ep0 0 {vdd}
 VEP1 ep1 0 0
 VEP2 ep2 0 {vdd}
@@ -105,15 +115,16 @@ VEN3 en3 0 0
 VEN4 en4 0 0
 VEN5 en5 0 {vdd}
 
-* ---- pads and line ----
+* pads and line
 CPADP txp 0 0.5p
 CPADN txn 0 0.5p
 RLOAD txp txn 100
 
 .control
 set num_threads=1
-save din d db txp txn vdd i(VDD) i(VDRVS) pgp0 pgp5 pgn0 pgn5 ngp0 ngp5 ngn0 ngn5
-tran 1p 7.8n 0 1p
+save din d db txp txn vdd i(VDD) i(VDRVS) pgp0 pgp2 pgp5 pgn0 pgn2 pgn5 ngp0 ngp2 ngp5 ngn0 ngn2 ngn5
+* largest step 2 ps: ten or more points on the fastest gate edge (24 ps 20-80 % at ff_cold)
+tran 1p 7.8n 0 2p
 * Edges are counted from t = 0 (DIN starts high, every net at its operating
 * point), so the k-th rise of DIN, D, TXP and of the differential and the k-th
 * fall of DB and TXN belong to the same data edge at any delay. In the 32-bit
@@ -125,34 +136,10 @@ let v80 = 0.8*vvd
 set v20 = "$&v20"
 set v50 = "$&v50"
 set v80 = "$&v80"
-* edges of the 16-leg group gate nets, three rises and three falls in the window
-let epg = 0
-let eng = 0
-foreach nn pgp0 pgp5 pgn0 pgn5 ngp0 ngp5 ngn0 ngn5
-  foreach k 3 4 5
-    meas tran ta when v($nn)=$v20 rise=$k
-    meas tran tb when v($nn)=$v80 rise=$k
-    meas tran tc when v($nn)=$v80 fall=$k
-    meas tran td when v($nn)=$v20 fall=$k
-    let er = tb - ta
-    let ef = td - tc
-    if $nn = pgp0 or $nn = pgp5 or $nn = pgn0 or $nn = pgn5
-      if er > epg
-        let epg = er
-      end
-      if ef > epg
-        let epg = ef
-      end
-    else
-      if er > eng
-        let eng = er
-      end
-      if ef > eng
-        let eng = ef
-      end
-    end
-  end
-end
+.endc
+* gate edges and group lags (epg, eng, lpg, lng)
+.include gate_lag.inc
+.control
 * delay: DIN (VDD/2) to the differential zero crossing, every edge of the window
 let vdf = v(txp)-v(txn)
 let dly = 0
@@ -228,7 +215,7 @@ end
 meas tran ivdd avg i(VDD) from=1n to=7.4n
 meas tran ivdrv avg i(VDRVS) from=1n to=7.4n
 let pdrv = -1e3*ivdd*vvd
-let pvdrv = -1e3*ivdrv*0.87
+let pvdrv = -1e3*ivdrv*vdrv_nom
 * DIN edge at the splitter input
 meas tran ta when v(din)=$v20 rise=3
 meas tran tb when v(din)=$v80 rise=3
@@ -240,12 +227,16 @@ if td - tc > dine
 end
 let edge_pg_ps = 1e12*epg
 let edge_ng_ps = 1e12*eng
+let lag_pg_ps = 1e12*lpg
+let lag_ng_ps = 1e12*lng
 let skew_ps = 1e12*sk
 let skew_d_ps = 1e12*skd
 let delay_ps = 1e12*dly
 let din_edge_ps = 1e12*dine
 echo "edge_pg_ps = $&edge_pg_ps"
 echo "edge_ng_ps = $&edge_ng_ps"
+echo "lag_pg_ps = $&lag_pg_ps"
+echo "lag_ng_ps = $&lag_ng_ps"
 echo "skew_ps = $&skew_ps"
 echo "skew_d_ps = $&skew_d_ps"
 echo "delay_ps = $&delay_ps"

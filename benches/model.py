@@ -6,10 +6,8 @@ sign-off header (models, corner, seed), the netlist (the leaf cells, the leg arr
 extracted from its layout) and the parent cells (analog/heltra_io, replica, regulator,
 tx_analog without their .include lines, by benches/cal.py's functions), and runs them
 one after the other, one ngspice thread each:
-  search1, search2  tx_analog on transistors, codes by its own DC search: operating
-              points in data 1 at codes 0 and 31 give each array's conductance per
-              leg; the two codes either side of 50 ohm are tried, the nearer kept
-              (pick_codes below)
+  search      tx_analog on transistors, the codes nearest 50 ohm by the benches' DC
+              search in data 1 (benches/code_search.inc)
   regulator   tx_analog static in data 1 at those codes into 100 ohm and 0.5 pF pads
               (bleed and load current present): the rail VDRV (op), its output
               impedance Zout(f) (1 A AC injected at VDRV), the rejection v(VDRV)/v(VDD)
@@ -30,8 +28,8 @@ one after the other, one ngspice thread each:
               and one rppd onto 1 pF against kT/C (the kit's rppd must make noise)
   eye         tx_analog at the searched codes: 16 warm-up bits, one PRBS7 period, 4 bits
               high and 4 low at 5 Gb/s into 100 ohm and 0.5 pF pads, DIN from a kit
-              inverter driven by a PWL made here by tools/prbs.py's functions;
-              measured by benches/eye.py's functions
+              inverter driven by a PWL made here from heltra_py.prbs; measured by
+              heltra_py.eye (the top benches' definitions)
 Then the model at the same corner from those parameters (written to model_params.json
 in $SIGNOFF_DIR), and "name = value" lines, each name saying model or transistors:
 eye_error_pct = 100 |eye_model - eye_transistors| / eye_transistors is the row model_eye.
@@ -51,13 +49,12 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 import cal  # noqa: E402
-import eye  # noqa: E402
 import heltra  # noqa: E402
-import prbs  # noqa: E402
+from heltra_py import VDRV_NOM, eye, prbs, wrdata  # noqa: E402
 
 UI = 200e-12               # 5 Gb/s
 T_DATA = 0.4e-9            # first data bit after the operating point
@@ -67,31 +64,10 @@ SUPPLY_STEP = 0.02         # +-2 % on VDD, +2 % on VDRV for the delay slopes
 BenchError = cal.BadInput
 
 
-# ---------------------------------------------------------------- reading results
+# reading results
 def read_columns(text, names):
-    """An ngspice wrdata file (wr_singlescale, wr_vecnames) -> {name: array} for the
-    named columns; a missing column, a non-number or a short file raises BenchError."""
-    lines = [line for line in text.split("\n") if line.strip()]
-    if len(lines) < 4:
-        raise BenchError("a data file holds fewer than three rows")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", n.lower()) for n in lines[0].split()]
-    rows = []
-    for line in lines[1:]:
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            raise BenchError(f"a data row is not numbers: {line[:60]!r}") from None
-        if len(rows[-1]) != len(header):
-            raise BenchError(f"data rows do not match the header {header}: {line[:60]!r}")
-    rows = np.array(rows)
-    if not np.all(np.isfinite(rows)):
-        raise BenchError("a data value is not finite")
-    out = {}
-    for name in names:
-        if name not in header:
-            raise BenchError(f"the data file has no column {name} (header {header})")
-        out[name] = rows[:, header.index(name)]
-    return out
+    """The named columns of an ngspice wrdata text (heltra_py.wrdata); a bad file raises BenchError."""
+    return wrdata.read_columns(text, names, error=BenchError)
 
 
 def facts_of(text, needs):
@@ -128,27 +104,6 @@ def wire_capacitance(netlist, cell="leg_array", port="OUT"):
     if count == 0:
         raise BenchError(f"the netlist's {cell} has no capacitor on {port}: not the extracted array")
     return total
-
-
-def pick_codes(z_at, candidates):
-    """The searched codes: for each array the candidate code whose V/I is nearest 50 ohm
-    (a tie goes to the lower code). z_at: {(kind, code): ohm}."""
-    out = {}
-    for kind in ("up", "dn"):
-        tried = [c for c in candidates[kind] if (kind, c) in z_at]
-        if not tried:
-            raise BenchError(f"no impedance of the {kind} array was measured")
-        out[kind] = min(tried, key=lambda c: (abs(z_at[(kind, c)] - heltra.TARGET_OHM), c))
-    return out
-
-
-def predicted_code(z0, z31):
-    """Conductance is linear in legs (16 at code 0, 47 at code 31): the code, as a real
-    number, where the array is 50 ohm."""
-    g0, g31 = 1.0 / z0, 1.0 / z31
-    if not g31 > g0:
-        raise BenchError(f"the array's conductance does not rise with code ({z0:.2f}, {z31:.2f} ohm)")
-    return 31.0 * (1.0 / heltra.TARGET_OHM - g0) / (g31 - g0)
 
 
 def slopes(delays, vdd, vdrv, step=SUPPLY_STEP):
@@ -197,7 +152,7 @@ def predriver_figures(facts):
     return out
 
 
-# ---------------------------------------------------------------- deck pieces
+# deck pieces
 def group_bits(code):
     """Group enables of a code: group 0 (the base) always, group k = 1..5 for bit k-1."""
     if code not in heltra.CODES:
@@ -213,7 +168,7 @@ def tx_bench(din_source):
     inverters (level high = enable low), replica and comparator off."""
     lines = [
         "VSUP vsup 0 {vdd} ac 0", "RSUP vsup vdd 0.05", "VDDA vdda 0 {vdda}", "VDDB vddb 0 {vdd}",
-        "VR vr 0 0.87", "RVR vr vref 1k", "IREF 0 nref 10u",
+        f"VR vr 0 {VDRV_NOM:g}", "RVR vr vref 1k", "IREF 0 nref 10u",
         "XMR nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "XMI ibias nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "RREF vdrv rref 150",
@@ -248,7 +203,7 @@ def set_codes(up, dn):
 
 
 def din_pwl(bits, ui, start, name="VDINSRC", node="dinsrc"):
-    """A PWL source of the bits, inverted (a kit inverter follows it), from tools/prbs.py."""
+    """A PWL source of the bits, inverted (a kit inverter follows it), from heltra_py.prbs."""
     points = prbs.pwl([1 - b for b in bits], ui, start, 0.0, 1.0, idle=1)
     return f"{name} {node} 0 PWL(\n" + "\n".join(f"+ {t:.6e} {{{v:g}*vdd}}" for t, v in points) + "\n+ )"
 
@@ -257,7 +212,7 @@ def eye_bits():
     return prbs.prbs7(prbs.WARMUP + prbs.PERIOD) + [1] * N_TAIL + [0] * N_TAIL
 
 
-# ---------------------------------------------------------------- decks
+# decks
 class Run:
     def __init__(self, folder, header, netlist):
         self.folder = folder
@@ -267,30 +222,26 @@ class Run:
         return cal.ngspice(self.folder, name, f"* model bench: {name}\n" + self.base + body + ".end\n")
 
     def search(self):
-        """Transistor codes: data 1 operating points at codes 0 and 31, then the two codes
-        either side of each array's predicted code."""
-        def deck(name, pairs):
-            ctrl = [".control", "set num_threads=1", "save vdd vdrv txp txn vil#branch", "op",
-                    "let vhv = v(vdd)", 'set vh = "$&vhv"', f"echo \"start 0\" > {name}.out"]
-            for up, dn in pairs:
-                ctrl += set_codes(up, dn) + [
-                    "op", "let il = vil#branch", "let zu = (v(vdrv) - v(txp))/il", "let zd = v(txn)/il",
-                    f'echo "zu_{up} $&zu" >> {name}.out', f'echo "zd_{dn} $&zd" >> {name}.out']
-            # data 1: the DIN source held at 0, so the inverter drives DIN high
-            return tx_bench("VDINSRC dinsrc 0 0") + "\n".join(ctrl) + "\n.endc\n"
-        first = facts_of(self.ngspice("search1", deck("search1", [(0, 0), (31, 31)])),
-                         ("zu_0", "zu_31", "zd_0", "zd_31"))
-        cand = {}
-        for kind, key in (("up", "zu"), ("dn", "zd")):
-            c = int(math.floor(predicted_code(first[f"{key}_0"], first[f"{key}_31"])))
-            c = min(max(c, 0), 30)
-            cand[kind] = [c, c + 1]
-        second = facts_of(self.ngspice("search2", deck("search2", list(zip(cand["up"], cand["dn"])))),
-                          [f"zu_{c}" for c in cand["up"]] + [f"zd_{c}" for c in cand["dn"]])
-        z_at = {("up", c): second[f"zu_{c}"] for c in cand["up"]}
-        z_at |= {("dn", c): second[f"zd_{c}"] for c in cand["dn"]}
-        codes = pick_codes(z_at, cand)
-        return codes, {"z_up": z_at[("up", codes["up"])], "z_dn": z_at[("dn", codes["dn"])]}
+        """Transistor codes: the benches' DC search (benches/code_search.inc) in data 1."""
+        ctrl = [".control", "set num_threads=1", "save vdd vdrv txp txn vil#branch", "op",
+                "let vhv = v(vdd)", 'set vh = "$&vhv"',
+                # the base group on; the code groups' sources: level low = group enabled
+                "alter VENP0 dc = 0", "alter VENN0 dc = 0",
+                "set cs_su = VENP", "set cs_sd = VENN", "set cs_u1 = 0", "set cs_u0 = $vh",
+                "set cs_d1 = 0", "set cs_d0 = $vh", ".endc",
+                f".include {ROOT / 'benches' / 'code_search.inc'}",
+                ".control", 'echo "code_up $cs_pu" > search.out', 'echo "code_dn $cs_pd" >> search.out',
+                'echo "z_up $cs_zu" >> search.out', 'echo "z_dn $cs_zd" >> search.out', ".endc"]
+        # data 1: the DIN source held at 0, so the inverter drives DIN high
+        facts = facts_of(self.ngspice("search", tx_bench("VDINSRC dinsrc 0 0") + "\n".join(ctrl) + "\n"),
+                         ("code_up", "code_dn", "z_up", "z_dn"))
+        codes = {}
+        for kind in ("up", "dn"):
+            code = facts[f"code_{kind}"]
+            if code != int(code) or int(code) not in heltra.CODES:
+                raise BenchError(f"the search's {kind} code {code} is not a code")
+            codes[kind] = int(code)
+        return codes, {"z_up": facts["z_up"], "z_dn": facts["z_dn"]}
 
     def regulator(self, codes):
         lo, hi = BAND
@@ -350,7 +301,9 @@ class Run:
         # DIN: low, then rises at 0.3 ns, falls at 1.3 ns, rises at 2.3 ns, falls at 3.3 ns: runs of
         # five bits, so that a gate whose edge is several times slower than the design's (a
         # slip in a final stage) still completes each edge and is measured, not lost; the run
-        # ends 1.2 ns after the last edge (the delay is ~0.29 ns at tt and longer at ss)
+        # ends 1.2 ns after the last edge (the delay is ~0.29 ns at tt and longer at ss).
+        # Largest step 2 ps: ten or more points on the fastest gate edge (24 ps 20-80 % at
+        # ff_cold, drv bench)
         bits = [0] + [1] * 5 + [0] * 5 + [1] * 5 + [0] * 6
         body = ["VDD vdd 0 {vdd}", "VDDB vddb 0 {vdd}", f"VDRVS vdrvs 0 {vdrv:.6f}", "RDRV vdrvs vdrv 0.5",
                 "CDEC vdrv 0 30p", din_pwl(bits, UI, 0.1e-9, name="VDINS", node="dins"),
@@ -374,7 +327,7 @@ class Run:
                 'echo "vdd_nom $&vnom" > predriver.out']
         for name, fv, fd in PREDRIVER_RUNS:
             ctrl += [f"let x = {fv}*$vn", "alter VDD dc = $&x", f"alter VDRVS dc = {vdrv * fd:.6f}",
-                     "tran 1p 4.5n 0 1p", "let vdf = v(txp) - v(txn)",
+                     "tran 1p 4.5n 0 2p", "let vdf = v(txp) - v(txn)",
                      "let mp = (vecmax(v(txp)) + vecmin(v(txp)))/2", "let mn = (vecmax(v(txn)) + vecmin(v(txn)))/2",
                      'set mp = "$&mp"', 'set mn = "$&mn"']
             meas = [(f"din_r{k}", f"v(din)=$h rise={k}") for k in (1, 2)]
@@ -398,7 +351,7 @@ class Run:
 
     def noise(self, temp_c):
         lo, hi = BAND
-        body = ["VDDA vdda 0 {vdda}", "VDDX vddx 0 {vdd}", "VDRVN vdrvn 0 0.87",
+        body = ["VDDA vdda 0 {vdda}", "VDDX vddx 0 {vdd}", f"VDRVN vdrvn 0 {VDRV_NOM:g}",
                 "XMB bp bp vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u", "IB bp 0 10u",
                 # EN high: a kit inverter with its input at VSS
                 "XMEN en 0 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
@@ -448,7 +401,7 @@ class Run:
         return result
 
 
-# ---------------------------------------------------------------- the model at this corner
+# the model at this corner
 def params_from(corner, temp_c, vdd, reg, zout, psrr, legs, curves, c_wire, pre, noise):
     k_vdd, k_vdrv = slopes({n: 0.5 * (pre[f"delay_rise_{n}"] + pre[f"delay_fall_{n}"])
                             for n in ("nom", "vdd_lo", "vdd_hi", "vdrv_hi")}, vdd, reg["vdrv_v"])

@@ -31,11 +31,9 @@ import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
-import eye as eye_measure  # noqa: E402
-import prbs  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from heltra_py import eye as eye_measure  # noqa: E402
+from heltra_py import prbs  # noqa: E402
 
 TARGET_OHM = 50.0          # per side (Heltra specification, section The product)
 BASE_LEGS = 16             # legs always on; code 0..31 adds one leg a step (Heltra architecture, section Blocks)
@@ -58,7 +56,7 @@ class BadParams(Exception):
     pass
 
 
-# ---------------------------------------------------------------- parameters
+# parameters
 def check_params(params):
     """The parameters as a dict of floats and numpy curves; raises BadParams on any fault."""
     if not isinstance(params, dict):
@@ -121,7 +119,7 @@ def load_params(path):
     return check_params(raw)
 
 
-# ---------------------------------------------------------------- legs and arrays
+# legs and arrays
 def leg_parts(params, kind, v_across):
     """Unit leg at the voltage v_across across it (pull-up: VDRV - V(pad); pull-down: V(pad)):
     (R_leg, R_switch, R_rppd), interpolated in the leg sweep (benches/model.py, deck legs).
@@ -154,7 +152,7 @@ def code_step_pct(code):
     return 100.0 / (BASE_LEGS + np.asarray(code))
 
 
-# ---------------------------------------------------------------- DC levels
+# DC levels
 def dc_levels(vdrv, z_up, z_dn, r_load=R_LOAD):
     """Lecture notes, section Levels (R_up || R_dn -> the off side open): one pull-up,
     the load and one pull-down in series from VDRV: I = VDRV / (Z_up + R_load + Z_dn),
@@ -187,7 +185,7 @@ def operating_point(params, codes=None):
             "r_poly_up": r_up[2], "r_poly_dn": r_dn[2], **dc}
 
 
-# ---------------------------------------------------------------- transient
+# transient
 def ramp(t, t0, rise):
     """A linear transition from 0 to 1 over [t0, t0 + rise]."""
     if rise <= 0:
@@ -344,7 +342,7 @@ def model_waves(params, ui, bits, nwarm, nprbs, ntail, op=None, t_start=0.4e-9, 
 
 
 def eye(params, ui, bits=None, nwarm=prbs.WARMUP, nprbs=prbs.PERIOD, ntail=4, op=None):
-    """PRBS7 eye height (V) at the best sampling phase, with benches/eye.py's definition
+    """PRBS7 eye height (V) at the best sampling phase, with heltra_py.eye's definition (the top benches')
     (min over ones - max over zeros), the DC swing, the eye ratio and the VDRV ripple
     (mV pp over the PRBS7 period)."""
     if bits is None:
@@ -361,7 +359,7 @@ def eye(params, ui, bits=None, nwarm=prbs.WARMUP, nprbs=prbs.PERIOD, ntail=4, op
             "ripple_vpp": ripple, "tau_d": w["tau_d"]}
 
 
-# ---------------------------------------------------------------- jitter and noise
+# jitter and noise
 def ripple_jitter_ps_per_mv(params, f):
     """Jitter (ps peak-to-peak) per mV of VDD ripple at frequency f: the ripple moves the
     predrivers' delay directly (k_vdd, s/V) and through VDRV (k_vdrv times the measured

@@ -24,20 +24,6 @@ def test_facts_read_and_garbled_line_fails():
         bench.facts_of("vdrv_v nan\n", ("vdrv_v",))
 
 
-def test_columns_read_and_garbled_fail():
-    text = " frequency zre zim\n 1e4 0.02 0.001\n 1e5 0.03 0.002\n 1e6 0.04 0.003\n"
-    d = bench.read_columns(text, ("frequency", "zim"))
-    assert list(d["zim"]) == [0.001, 0.002, 0.003]
-    with pytest.raises(bench.BenchError, match="no column"):
-        bench.read_columns(text, ("hre",))
-    with pytest.raises(bench.BenchError, match="not numbers"):
-        bench.read_columns(text.replace("0.002", "0.0O2"), ("zre",))
-    with pytest.raises(bench.BenchError, match="do not match"):
-        bench.read_columns(text.replace(" 0.03 0.002", " 0.03"), ("zre",))
-    with pytest.raises(bench.BenchError, match="fewer"):
-        bench.read_columns(" frequency zre\n 1 2\n", ("zre",))
-
-
 def test_wire_capacitance_of_the_extracted_array():
     netlist = (".subckt other A OUT\nC1 OUT 0 9e-12\n.ends other\n"
                ".subckt leg_array VDRV VSS OUT PG0\nX0 OUT n1 VSS rppd l=12.2u w=2u\n"
@@ -50,22 +36,6 @@ def test_wire_capacitance_of_the_extracted_array():
         bench.wire_capacitance(netlist.replace("3.4e-14", "3.4e-1x"))
     with pytest.raises(bench.BenchError, match="0 subcircuits"):
         bench.wire_capacitance(".subckt other A\n.ends\n")
-
-
-@pytest.mark.parametrize("z18, z19, pick", [(50.3, 49.8, 19), (50.2, 49.7, 18)])
-def test_pick_codes_nearest_50_both_orders(z18, z19, pick):
-    z_at = {("up", 18): z18, ("up", 19): z19, ("dn", 18): z19 + 0.2, ("dn", 19): z18 - 0.8}
-    codes = bench.pick_codes(z_at, {"up": [18, 19], "dn": [18, 19]})
-    assert codes["up"] == pick
-    # the pull-down's pair is the other way round
-    assert codes["dn"] == (18 if abs(z19 + 0.2 - 50) < abs(z18 - 0.8 - 50) else 19)
-
-
-def test_predicted_code_of_ideal_legs():
-    assert bench.predicted_code(1700 / 16, 1700 / 47) == pytest.approx(18.0)
-    assert bench.predicted_code(1600 / 16, 1600 / 47) == pytest.approx(16.0)
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.predicted_code(30.0, 60.0)
 
 
 def test_slopes():
