@@ -26,18 +26,8 @@ the pull-up against the calibrated pull-down.
 
 ## Block diagram
 
-```
-          VDDA 3.3 V            VDD 1.2 V
-             |                     |
-  VREF --> [err_amp]--gate-->[pass sg13_hv NMOS]--+-- VDRV 0.87 V --+--> leg_array P --> TXP
-  IBIAS -> [bias]                  |  C_DEC cmim  |  bleed          +--> leg_array N --> TXN
-                                   |              |                 +--> replica --RREF (150 ohm to VDRV, bench)
-  DIN --> [splitter] --D--> [predriver P] --PG/NG[5:0]--> leg_array P      |
-                     --DB-> [predriver N] --PG/NG[5:0]--> leg_array N   [comparator] (VDDA)
-                                   ^ EN_P/EN_N[5:0]                        | cmp
-  CAL_CLK, RST_N, TX_EN --> [heltra_cal + heltra_ctrl, SystemVerilog] <----+
-                            --> replica codes, comparator select/swap, CAL_DONE, CODE_P/N
-```
+The block diagram is in the README (section Block diagram); the blocks are one
+subcircuit or module a file under analog/ and rtl/.
 
 ## Pins
 
@@ -51,7 +41,7 @@ the pull-up against the calibrated pull-down.
 | RREF | analog | ~0.22 V | 150 ohm, 0.1 %, between VDRV and RREF (off chip) |
 | DIN | in | VDD CMOS | serial NRZ data, 5 Gb/s |
 | TXP, TXN | out | 0.22 / 0.65 V levels | line outputs: 50 ohm each, 100 ohm differential load |
-| CAL_CLK | in | VDD CMOS | 10 MHz calibration clock |
+| CAL_CLK | in | VDD CMOS | calibration clock, 1-10 MHz; it must keep running while TX_EN is used (TX_EN's synchroniser and the leg-enable registers run on it) |
 | RST_N | in | VDD CMOS | reset, active low; calibration starts when it is released; a new pulse recalibrates |
 | TX_EN | in | VDD CMOS | output enable, acts once CAL_DONE is high; low: all legs off (outputs at high impedance) |
 | CAL_DONE | out | VDD CMOS | calibration finished |
@@ -67,7 +57,7 @@ the pull-up against the calibrated pull-down.
 | junction temperature (benches' temperature) | 0 | 27 | 85 | C |
 | VREF | | 0.870 | | V |
 | IBIAS | | 10 | | uA |
-| CAL_CLK | | 10 | | MHz |
+| CAL_CLK (must keep running while TX_EN is used) | 1 | 10 | 10 | MHz |
 | load | | 100 ohm differential, 0.5 pF per pad | | |
 
 Device ratings, as the kit gives them: sg13_lv devices 1.2 V nominal (no lv gate
@@ -146,6 +136,26 @@ TX_EN acts only once CAL_DONE is high; toggling it during calibration enables no
 (logic bench: 56 toggles during calibration, 12 after it). A new RST_N pulse
 recalibrates; the codes are held between resets (drift rows below: the held codes
 stay within 45-55 ohm from 0 C, 1.32 V to 85 C, 1.08 V and back).
+
+CAL_CLK's range. Maximum 10 MHz: readiness B compares VDRV/2 with a 0.48 VREF tap of
+a ~340 kohm divider that settles from the previous select's level within the two
+cycles before the decision is sampled; at 12.5 MHz that decision took 144 ns of the
+160 ns at ss_cold and VDDA 3.0 V (16 ns to spare), at the foot of the readiness
+window it takes 184-197 ns of the 200 ns at 10 MHz (a late decision there only
+delays the calibration by one retry), and at 20 MHz it came ~105 ns after the select at tt,
+after the 100 ns sample, so every try failed and the start ended in CAL_ERR (3 us
+runs of the ready bench's calibration deck at a fixed VDDA, transistors with the logic
+in d_cosim, tt and ss_cold); the search's
+own decisions (<= 74 ns plus ~12 ns of replica settling) would allow ~20 MHz. The
+logic bench runs a case at 10 MHz with a 195 ns decision, which must calibrate, and at
+12.5 MHz, which must not. Minimum: none in the circuit (static flip-flops,
+continuous-time analog blocks, no held node); every time scales as 1/f_CAL_CLK:
+calibration ~131 cycles (13.05 us at 10 MHz), TX_EN acts within 3 edges, and CAL_ERR
+comes ~17,160 cycles after RST_N's release if the comparator never becomes ready, so
+VDDA must reach the readiness window within that time. 1 MHz is the practical minimum
+given here (131 us to calibrate). CAL_CLK must keep running while TX_EN is used: TX_EN's
+synchroniser and the leg-enable registers are clocked by it, and a stopped CAL_CLK
+freezes the outputs' enable state.
 
 ## Power by rail and block
 
