@@ -19,8 +19,11 @@ XMP  VDD PG VDRV VSS sg13_hv_nmos w=3000u l=0.6u ng=300 as=573p ad=570p ps=3135u
 * stack; body effect (bulk at VSS) raises the upper two thresholds, so the
 * devices are wide and short, 600 um / 0.45 um each. The reg bench's VDDA-first
 * copy reads the stack's voltage there as the pass device's largest VGS
-* (vgs_pass_max): 2.54 V at tt, 2.63 V at ss_cold, 2.51 V at ss_hot, 2.42 V at
-* ff_cold, under the hv rating of 3.3 V; each diode sees < 0.9 V. In
+* (vgs_pass_max, VDDA at 3.6 V): 2.46 V at tt, 2.64 V at ss_cold, 2.52 V at
+* ss_hot, 2.34 V at ff_cold, under the hv rating of 3.3 V; each diode sees < 0.9 V. The stack rides on VDRV, so
+* it cannot bound the gate against VSS (the pass device's bulk) while the rail
+* comes up: the amplifier's output clamp to VSS does (err_amp; the gate peaks
+* at 3.02-3.05 V with VDDA at 3.6 V, reg bench, vhv_max, four corners). In
 * regulation PG - VDRV is 0.78-1.04 V (reg bench, vpg_nl and vpg_fl less
 * vdrv, four corners), ~0.3 V a diode, well under threshold: the stack is off.
 XD1  PG PG K1 VSS sg13_hv_nmos w=600u l=0.45u ng=20 as=123p ad=114p ps=668.2u pd=607.6u

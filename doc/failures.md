@@ -300,3 +300,23 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   deck lacked the extracted array's rshunt option (benches/rshunt.inc), which every
   other deck holding the array carries. Fix: included; 1.5-1.9 min in the CI run
   at 1f4497d, the same figures (0.7146 at tt).
+- **Regulator: the pass gate passed the hv rating at VDDA 3.6 V (design review,
+  R5-1).** Seen in the reg bench's VDDA-first copy with VDDA at 3.6 V and VDD
+  ramped over 5 us: vhv_max 3.385 V at tt, 3.550 at ss_cold, 3.454 at ss_hot,
+  3.211 at ff_cold (the gate against VSS: the pass device's gate to bulk, the
+  output cascode's and the top clamp diode's drain to bulk). Cause: the gate clamp
+  rides on VDRV, so while the rail came up under a gate held at VDRV + ~2.6 V the
+  gate rose with it, pushed by the amplifier's full 160 uA and by the rail's and
+  VDD's rise through the pass device's capacitance, up to VDDA - 0.05 V; nothing
+  tied it to VSS, and the sign-off corners paired VDDA 3.6 V with ff only. Three
+  attempts: (1) a PMOS clamp from the amplifier's output to VSS, gate at VDDA less
+  a 55 kohm rppd drop and a PMOS diode's VSG (16:1 to the clamp), held the gate at
+  2.86-2.89 V but leaked ~1.4 uA into it at ss_hot, VDDA 3.0 V, full load (rail
+  -3 mV with a dense diode, -1.1 mV with w 10 um); (2) in its place a PMOS cascode
+  in the mirror's output, gate at the same level, limited nothing (3.54 V at
+  ss_cold): the clamp stack took the current and the cascode's source rose to VDDA
+  with its drain; (3) the clamp of (1) with 40 kohm: the gate peaks at 3.02-3.05 V
+  at the four corners with VDDA at 3.6 V, the rail and the phase margin are as
+  before, and the full-load DC loop gain at ss_hot is 1.2 dB lower (51.4 dB).
+  Kept (3). The reg bench's start-up copies and the start-up decks now take VDDA
+  to 3.6 V at every corner, and the crossings add tt and ss at VDDA 3.6 V.
