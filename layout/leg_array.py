@@ -13,9 +13,9 @@ Plan (um; y = 0 is the middle of the OUT bus), 49 columns at a 3.0 um pitch:
    y 18.3    gate poly bar and contact of each pull-up switch
    y 13..18  pull-up switch, sg13_lv_pmos 10/0.13 ng=2, in one NWell;
              M2 VDRV strap over the row, vias on both source strips
-   y 1.2..11.4  pull-up rppd 2 x 10.2 um (vertical); drain strip to its top head
+   y 1.2..      pull-up rppd (vertical, 2 x 10.2 um today); drain strip to its top head
    y -1.1..1.1  OUT bus, M1 and M2, which takes every rppd's inner head
-   y -13.4..-1.2  pull-down rppd 2 x 12.2 um
+   y ..-1.2     pull-down rppd (2 x 12.2 um today)
    y -19..-15  pull-down switch, sg13_lv_nmos 8/0.13 ng=2; M2 VSS strap
    y -20.5   P+ tap strip, M1: VSS (the substrate: switch and rppd bulk)
    y ..-21.3  M3 gate buses NG0, NG5, NG4, NG3, NG2, NG1 outward
@@ -23,8 +23,10 @@ Plan (um; y = 0 is the middle of the OUT bus), 49 columns at a 3.0 um pitch:
 Columns 1..47 are legs, columns 0 and 48 dummies (same devices, every terminal
 shorted: pull-up dummy to VDRV, pull-down dummy to VSS, so that LVS drops them
 and the end legs see the same neighbours as the inner ones). Every rppd has one
-size and orientation in its row (pull-up 2 x 10.2 um, pull-down 2 x 12.2 um:
-the pull-up's larger switch takes the difference, analog/leg_pu.sp).
+size and orientation in its row: the sizes are read from the legs' netlists
+(analog/leg_pu.sp, analog/leg_pd.sp: the pull-up's larger switch takes the
+difference), the one place they are set, so the layout follows a change of
+length there; it stops if the kit cells that layout/devices.py drew differ.
 
 Groups (matching): the centre column 24 is the 1-leg group; the other 46 legs are
 23 pairs at distances 1..23 from it, mirrored about the centre, so every group's
@@ -32,11 +34,39 @@ centroid is the array's centre. PAIRS gives each distance's group: the 16-leg ba
 (0) and the code groups interleave, and each group's mean distance is 12, so a
 code step adds legs from both halves at the same spread as the base.
 """
+import pathlib
+import re
 import sys
 
 import gdstk
 
-# ---- kit layers (sg13g2.map) ----
+ANALOG = pathlib.Path(__file__).resolve().parent.parent / "analog"
+
+
+def rppd_size(netlist):
+    """(w, l) in um of the one rppd in a leg's netlist under analog/."""
+    found = []
+    for line in (ANALOG / netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or "rppd" not in words:
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        size = []
+        for key in ("w", "l"):
+            m = re.fullmatch(r"([0-9.]+)u", params.get(key, ""))
+            if not m:
+                sys.exit(f"leg_array: {netlist}: rppd {key}={params.get(key)!r} is not in um")
+            size.append(float(m.group(1)))
+        found.append(tuple(size))
+    if len(found) != 1:
+        sys.exit(f"leg_array: {netlist} holds {len(found)} rppd, not one")
+    return found[0]
+
+
+PU_R_W, PU_R_L = rppd_size("leg_pu.sp")   # pull-up resistor (um)
+PD_R_W, PD_R_L = rppd_size("leg_pd.sp")   # pull-down resistor (um)
+
+# kit layers (sg13g2.map)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
@@ -47,11 +77,11 @@ CENTRE = 24
 PAIRS = (0, 5, 4, 0, 5, 3, 0, 5, 4, 0, 5, 2, 5, 0, 4, 5, 0, 3, 5, 0, 4, 5, 0)  # distance 1..23
 GROUP_SIZE = (16, 1, 2, 4, 8, 16)
 
-# ---- vertical plan (um) ----
+# vertical plan (um)
 OUT_Y = (-1.1, 1.1)         # OUT bus, M1 and M2
-PU_R_Y = 1.2                # pull-up rppd origin (body 1.2..11.4, heads at 0.77 and 11.53)
+PU_R_Y = 1.2                # pull-up rppd origin (body from here up PU_R_L, heads 0.43 beyond)
 PU_SW_Y = 13.0              # pull-up switch active 13.0..18.0
-PD_R_Y = -13.4              # pull-down rppd origin (body -13.4..-1.2)
+PD_R_Y = -1.2 - PD_R_L      # pull-down rppd origin (body up to -1.2)
 PD_SW_Y = -19.0             # pull-down switch active -19.0..-15.0
 SW_X = 0.34                 # switch origin in a column: its active centred on the rppd
 # switch M1 strips in column coordinates: sources (outer), drain SW (middle)
@@ -100,7 +130,7 @@ def switch_wiring(cell, x, up, group, dummy):
     s = 1 if up else -1
     act0 = PU_SW_Y if up else PD_SW_Y + 4.0          # active edge nearest OUT
     act1 = PU_SW_Y + 5.0 if up else PD_SW_Y          # active edge at the gate side
-    head = PU_R_Y + 10.2 + 0.33 if up else PD_R_Y - 0.33   # inner edge of the rppd's outer head
+    head = PU_R_Y + PU_R_L + 0.33 if up else PD_R_Y - 0.33   # inner edge of the rppd's outer head
     # gate: a poly bar over both fingers beyond the active, one contact, an M1 pad
     rect(cell, GATPOLY, x + 0.68, act1 + s * 0.10, x + 1.32, act1 + s * 0.48)
     rect(cell, CONT, x + 0.92, act1 + s * 0.25, x + 1.08, act1 + s * 0.41)
@@ -135,8 +165,24 @@ def dummy_resistor_short(cell, x, y_in, y_out):
     vias(cell, V1, [x + 0.75, x + 1.25], [y_in, y_out])
 
 
+def check_sizes(dev):
+    """Stop unless the kit's rppd cells are the netlists' and fit the plan."""
+    if (PU_R_W, PD_R_W) != (2.0, 2.0):
+        sys.exit("leg_array: the column pitch and the head wiring are drawn for rppd w 2 um")
+    if PU_R_Y + PU_R_L + 0.6 > PU_SW_Y or PD_R_Y - 0.6 < PD_SW_Y + 4.0:
+        sys.exit("leg_array: an rppd no longer fits between the OUT bus and its switch row")
+    # the PCell's bounding box: the body plus 0.61 um of head at each end, 0.2 um of
+    # SalBlock at each side (layout/devices.py draws the cells from its own sizes)
+    for name, w, length in (("pu_r", PU_R_W, PU_R_L), ("pd_r", PD_R_W, PD_R_L)):
+        (x0, y0), (x1, y1) = dev[name].bounding_box()
+        if abs((y1 - y0) - (length + 1.22)) > 1e-3 or abs((x1 - x0) - (w + 0.4)) > 1e-3:
+            sys.exit(f"leg_array: {name} in the devices' GDS is not rppd w {w} l {length} um "
+                     "as in the netlist (layout/devices.py differs)")
+
+
 def build(devices_gds, out_gds):
     dev = {c.name: c for c in gdstk.read_gds(devices_gds).cells}
+    check_sizes(dev)
     lib = gdstk.Library("heltra_leg_array", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("leg_array")
     for name in ("pu_sw", "pu_r", "pd_sw", "pd_r"):
@@ -155,8 +201,8 @@ def build(devices_gds, out_gds):
         switch_wiring(top, x, True, grp[i], dummy)
         switch_wiring(top, x, False, grp[i], dummy)
         if dummy:
-            dummy_resistor_short(top, x, PU_R_Y - 0.28, PU_R_Y + 10.2 + 0.28)
-            dummy_resistor_short(top, x, PD_R_Y + 12.2 + 0.28, PD_R_Y - 0.28)
+            dummy_resistor_short(top, x, PU_R_Y - 0.28, PU_R_Y + PU_R_L + 0.28)
+            dummy_resistor_short(top, x, PD_R_Y + PD_R_L + 0.28, PD_R_Y - 0.28)
 
     # OUT bus: M1 under every leg's inner rppd head, M2 over it (the pad's current,
     # ~9 mA at the driven level), Via1 in two rows in each column; not under the dummies
