@@ -90,12 +90,12 @@ test: tables stimuli ratings logic logic-test unit signoff
 # that the specification's ranges allow beyond the sign-off corners
 # (crossings/heltra_crossings.toml); the log goes to build/crossings/run.log and
 # tools/crossings_table.py writes doc/crossings.md from the run folders
-CROSS_CORNERS := ss_cold,x_ff_hot_low,x_ss_bcs_cold,x_ss_bcs_hot,x_ff_wcs_cold,x_ff_wcs_hot
+CROSS_CORNERS := ss_cold,x_ff_hot_low,x_ss_bcs_cold,x_ss_bcs_hot,x_ff_wcs_cold,x_ff_wcs_hot,x_tt_vdda_hi,x_ss_cold_vdda_hi,x_ss_hot_vdda_hi,x_ss_cold_vdd_hi
 CROSS_BENCHES := leg reg comp replica loop cal
 crossings: logic gds
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/heltra_crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
-	  --samples 0 -j 6 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
+	  --samples 0 -j 3 --out build/crossings/sim 2>&1 | tee build/crossings/run.log
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 # records too long for CI, through the model (outside CI): the model bench at each

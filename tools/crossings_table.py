@@ -23,6 +23,10 @@ CROSSINGS = {
     "x_ss_bcs_hot": "ss MOS, bcs rppd/cmim, 85 C, 1.08 V, 3.0 V",
     "x_ff_wcs_cold": "ff MOS, wcs rppd/cmim, 0 C, 1.32 V, 3.6 V",
     "x_ff_wcs_hot": "ff MOS, wcs rppd/cmim, 85 C, 1.32 V, 3.6 V",
+    "x_tt_vdda_hi": "typical at the top of VDDA: tt, 27 C, 1.2 V, 3.6 V, typical passives",
+    "x_ss_cold_vdda_hi": "slow and cold at the top of VDDA: ss, 0 C, 1.08 V, 3.6 V, wcs passives",
+    "x_ss_hot_vdda_hi": "slow and hot at the top of VDDA: ss, 85 C, 1.08 V, 3.6 V, wcs passives",
+    "x_ss_cold_vdd_hi": "slow with both supplies at the top: ss, 0 C, 1.32 V, 3.6 V, wcs passives",
 }
 BENCHES = ("leg", "reg", "comp", "replica", "loop", "cal")
 # bench -> [(figure, low, high, what it is held to)]; every value printed under the
