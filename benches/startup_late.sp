@@ -1,8 +1,8 @@
 Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * heltra_tx with its calibration logic, from every supply at 0 V (the VDDA-first
-* order is benches/startup.sp). VDD ramps over 5 us from 1 us. VDDA ramps to
-* 1.8 V over 5 us from 1 us and holds there, the level a slow (1 ms) VDDA ramp
-* has reached when the serializer releases RST_N at 8 us. There the rail is
+* order is benches/startup.sp). VDD ramps over 3 us from 0.5 us. VDDA ramps to
+* 1.8 V over 3 us from 0.5 us and holds there, the level a slow (1 ms) VDDA ramp
+* has reached when the serializer releases RST_N at 4.5 us. There the rail is
 * already near 0.87 V (0.84-0.86 V, vdrv_hold_v), above the 0.835 V that readiness
 * B asks for, but the comparator decides only slowly (~0.9 us at ss_cold on the
 * comp bench with VDDA at 1.8 V, against ~50 ns at its corner value: its tail
@@ -11,22 +11,30 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * end before a slow ramp moved VDDA by 50 mV, so holding the level through the
 * first readiness try stands for the slow ramp at 1.8 V. (Between ~1.9 and
 * ~2.2 V readiness can pass while the comparator still misses small inputs: the
-* design review's R3-1, open.) VDDA then rises to its corner value
-* over 5 us from 22 us, and the next try must calibrate with the rail up, with
-* no CAL_ERR. (An unpowered comparator at release, the other late-VDDA case, is the
-* logic bench's stuck comparator.) Figures as in benches/startup.sp, plus
-* vdrv_hold_v, the rail while VDDA holds at 1.8 V.
-.param vdd0=0 t_vdd=1u tr_vdd=5u vdda0=0 t_vdda=1u tr_vdda=5u vdda1=1.8 t_vdda2=22u tr_vdda2=5u
-.param t_clk=7.5u t_rst=8u t_txen=8u
-.param t_stop=52u
+* design review's R3-1, open.) VDDA then rises to 3.6 V, the top of its range,
+* at every corner (the device ratings hold at VDDA 3.6 V in any rail order: the
+* architecture, Device ratings), over 5 us from 18 us, and the next try, at
+* ~32 us, must calibrate at VDDA 3.6 V with no CAL_ERR. (An unpowered comparator
+* at release, the other late-VDDA case, is the logic bench's stuck comparator.)
+* Figures as in benches/startup.sp, plus vdrv_hold_v, the rail while VDDA holds
+* at 1.8 V.
+.param vdd0=0 t_vdd=0.5u tr_vdd=3u vdda0=0 t_vdda=0.5u tr_vdda=3u vdda1=1.8 t_vdda2=18u tr_vdda2=5u
+.param t_clk=4.3u t_rst=4.5u t_txen=4.5u
+.param t_stop=46u
 .include tx_bench.inc
+* VDDA ends at 3.6 V (this definition follows the bench's own, and ngspice keeps
+* a parameter's last definition)
+.param vdda_end=3.6
+* CAL_CLK's source edges 1 ns, a clock generator's into the pin driver (100 ps
+* took 9 % more iterations a clock cycle)
+.param tr_clk=1n
 * DIN held low (the serializer idles)
 VDINSRC dinsrc 0 {vdd}
 .csparam t_stop={t_stop} t_rst={t_rst}
 .include ratings_save.inc
 .include startup.inc
 .control
-meas tran vdrv_hold avg v(vdrv) from=12u to=21u
+meas tran vdrv_hold avg v(vdrv) from=6.5u to=17u
 echo "vdrv_hold_v = $&vdrv_hold"
 .endc
 .include ratings_check.inc
