@@ -1,39 +1,5 @@
 #!/usr/bin/env python3
-"""cal: calibration on transistors, then every code of each main array swept in DC.
-
-A command bench (one run per corner and per mismatch sample). It writes two ngspice
-decks in $SIGNOFF_DIR, each from the sign-off header (models, corner, seed), the
-netlist (the leaf cells, with the extracted leg_array), the parent cells
-(analog/heltra_io, replica, regulator, tx_analog, their .include lines dropped:
-the leaves come from the netlist), benches/cal_circuit.sp (the bench) and a control file:
-  1. cal_tran.sp: a transient from RST_N low until one cycle after the logic
-     (Icarus in d_cosim) reports CAL_DONE; tx_analog without its output path
-     (splitter, predrivers, main arrays: off during the calibration, and twice
-     the transient's cost); it writes the codes, CAL_DONE and CAL_ERR to
-     cal_tran.out;
-  2. cal_dc.sp: tx_analog whole, its output path moved to the end of the
-     subcircuit, benches/cal_outputs.sp (termination, data and enable drivers)
-     after the bench, and the logic's 44 outputs held at 0 by d_pulldown
-     (d_cosim runs once a ngspice run, so the sweeps can't follow the transient
-     in one run); one DC transfer curve through every code 0..31 of each main
-     array, the other kind at its calibrated code, in both data states into
-     100 ohm; it writes "sweep ARRAY CODE OHM" lines and the differential levels
-     at the calibrated codes to cal_dc.out.
-The sweep deck holds every device of the calibration deck in the same order
-before its own, and the kit draws mismatch instance by instance, so one seed
-gives both runs the same sample of what they share; each run writes the rail
-and two divider taps with every main leg off (id_vdrv, id_h2, id_q1), and they
-must agree within SAME_V, or the run fails.
-Both decks carry .option rshunt=1e12 (RSHUNT below).
-Then for each main array (up_p, up_n, dn_p, dn_n): the best code is the one whose
-V/I is nearest 50 ohm; code_error = |calibrated - best|; z at the calibrated code;
-legs = 16 + code; swing = diff_hi - diff_lo. Prints "name = value" lines.
-Exits non-zero when a simulation fails, when a line is missing or garbled, when
-CAL_DONE never rose, when the two runs are not one sample, or when CAL_ERR is
-high (the logic's own verdict that its codes are not to be used: the run fails;
-its figures are still printed).
-Given FILE_TRAN FILE_DC it reads two such files instead of simulating.
-"""
+"""cal: the calibration on transistors, then every code of each main array swept in DC."""
 
 import math
 import os
@@ -55,6 +21,11 @@ TSTOP = "30u"     # the transient stops one cycle after CAL_DONE (~13.6 us at tt
 # off at both ends while the comparator is off) floats, and at ss_cold no operating
 # point was found without it (gmin and source stepping and the transient op failed)
 RSHUNT = ".option rshunt=1e12\n"
+# KLU in place of Sparse 1.3: the same figures in less time (at tt the calibration run
+# 191 -> 146 s, the sweep run 66 -> 43 s, every figure and code unchanged)
+SOLVER = ".option klu\n"
+# the driver rail's nominal level (vdrv_nom), which benches/cal_circuit.sp's reference takes
+NOMINAL = ROOT / "benches" / "vdrv_nom.inc"
 TRAN_NEEDS = ("cal_done", "cal_err", "code_p", "code_n", "id_vdrv", "id_h2", "id_q1")
 DC_NEEDS = ("diff_hi", "diff_lo", "id_vdrv", "id_h2", "id_q1")
 TROUBLE = re.compile(r"^\s*(Error|error:|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|"
@@ -219,7 +190,7 @@ def decks(header, netlist):
     outputs = (ROOT / "benches" / "cal_outputs.sp").read_text()
 
     def deck(title, cells, lines, control):
-        return (f"* cal: {title}\n" + header + RSHUNT + netlist + cells + circuit + lines
+        return (f"* cal: {title}\n" + header + RSHUNT + SOLVER + f".include {NOMINAL}\n" + netlist + cells + circuit + lines
                 + (ROOT / "benches" / control).read_text() + ".end\n")
     tran = deck("calibration", output_path(cells, keep=False), f".csparam tstop={TSTOP}\n", "cal_tran.sp")
     dc = deck("code sweeps", hold_logic(output_path(cells, keep=True)),
@@ -229,6 +200,7 @@ def decks(header, netlist):
 
 
 def run(folder):
+    """The calibration run, then the sweep run at its codes (benches/cal_circuit.sp): their outputs' text."""
     tran_deck, dc_deck = decks(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     # ngspice lowers the case of a sim_args path: give d_cosim a link in the run folder
@@ -251,6 +223,7 @@ def run(folder):
 
 
 def main(argv):
+    """Simulate (or read FILE_TRAN FILE_DC), print "name = value" lines; non-zero on any failure or CAL_ERR."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if len(argv) == 3:

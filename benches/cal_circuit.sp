@@ -28,9 +28,10 @@
 *
 * Bench elements (outside the IP): supplies (VDDB feeds the bench's input
 * inverters, so the IP's rails carry the IP alone), the 0.87 V reference
-* through 1 kohm, the 10 uA IBIAS sink (bench current into an hv NMOS mirror,
-* as in benches/psrr.sp), the 150 ohm reference resistor between VDRV and RREF,
-* and the logic's input drivers: sources into inverters of kit devices.
+* (vdrv_nom from benches/vdrv_nom.inc, which cal.py includes) through 1 kohm,
+* the 10 uA IBIAS sink (bench current into an hv NMOS mirror, as in
+* benches/psrr.sp), the 150 ohm reference resistor between VDRV and RREF, and
+* the logic's input drivers: sources into inverters of kit devices.
 
 * ---- supplies ----
 VDD  vdd  0 {vdd}
@@ -38,7 +39,7 @@ VDDA vdda 0 {vdda}
 VDDB vddb 0 {vdd}
 
 * ---- reference and bias current ----
-VR   vr 0 0.87
+VR   vr 0 {vdrv_nom}
 RVR  vr vref 1k
 IREF 0 nref 10u
 XMR  nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

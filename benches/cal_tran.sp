@@ -15,6 +15,12 @@
 *   id_vdrv, id_h2, id_q1   the rail and the divider taps VDRV/2, VDRV/4 at
 *                       0.45 us, the logic in reset (compared with the DC
 *                       run's first operating point: the same sample)
+* reltol 1e-3 in place of the project's 1e-4 (the same codes at tt and ff_cold in
+* 40 % less time); the truncation tolerance stays at the 1 that ngspice sets for
+* 'A' devices (at 7, as in benches/tx_bench.inc, or with reltol 5e-4, runs stopped
+* on "timestep too small" or Icarus time reversals: doc/failures.md). The sweep
+* run, which gives the impedances, keeps 1e-4.
+.option reltol=1e-3
 .model heltra_logic d_cosim simulation="ivlng" sim_args=["heltra_logic.vvp"] delay=200p
 
 .control
