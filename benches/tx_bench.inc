@@ -9,8 +9,7 @@
 *                         the logic tries to calibrate, then the rest)
 *   vdda_end          VDDA's final level: {vdda} as set below, unless the
 *                     including deck sets it again after this file (ngspice 45
-*                     keeps a parameter's last definition: a two-line deck gave
-*                     2 V from .param a=1 then .param a=2); the start-up decks
+*                     keeps a parameter's last definition); the start-up decks
 *                     take VDDA to 3.6 V, the top of its range, for the ratings
 *   tr_clk            CAL_CLK's source edges: 100 ps as set below, unless the
 *                     including deck sets it again after this file
@@ -20,11 +19,12 @@
 *   t_txen            TX_EN rise (the logic lets the outputs on only once CAL_DONE is high)
 *
 * Bench elements (outside the IP): the supplies, the 0.87 V reference (vdrv_nom,
-* benches/vdrv_nom.inc) through 1 kohm, the 10 uA IBIAS sink (an hv NMOS mirror
-* that stops sinking without VDDA), the 150 ohm reference resistor, the 100 ohm differential termination and
-* 0.5 pF per pad, and the input drivers: sources with real edges into inverters
-* of kit devices on their own bench supply VDDB (which follows VDD, as the
-* serializer's logic does), so that the IP's power (VDD and VDDA) excludes them.
+* benches/vdrv_nom.inc) through 1 kohm, the 10 uA IBIAS sink (an hv NMOS mirror that
+* stops sinking without VDDA), the 150 ohm reference resistor, the 100 ohm
+* differential termination and 0.5 pF per pad, and the input drivers: sources with
+* real edges into inverters of kit devices on their own bench supply VDDB (which
+* follows VDD, as the serializer's logic does), so that the IP's power (VDD and
+* VDDA) excludes them.
 * The d_cosim model of the calibration logic: built by make logic, linked into
 * the run folder before the first analysis by the deck (ngspice lowers the case
 * of a sim_args path).
