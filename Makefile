@@ -72,11 +72,11 @@ stimuli:
 	$(PYTHON) tools/prbs.py
 	git diff --exit-code -- benches/generated
 
-# regenerate the device-rating checks of the start-up decks (benches/ratings_*.inc)
+# regenerate the device-rating checks of the start-up decks (benches/generated/ratings_*.inc)
 # from the schematics and check that the committed ones are current
 ratings:
 	$(PYTHON) tools/ratings.py
-	git diff --exit-code -- benches/ratings_save.inc benches/ratings_check.inc
+	git diff --exit-code -- benches/generated/ratings_save.inc benches/generated/ratings_check.inc
 
 unit:
 	$(PYTHON) -m pytest -q tests

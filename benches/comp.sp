@@ -21,7 +21,7 @@ Heltra comparator bench: decision time, offset, supply current, device voltages
 * rail: t_dec_low_ns, t_rec_low_ns, i_vdda_low_ua (the speed that readiness
 * relies on at the bottom of a slow VDDA ramp; the design review, R5-2).
 .include ../analog/comparator.sp
-.include benches/vdrv_nom.inc
+.include vdrv_nom.inc
 
 .param vn1={vdrv_nom/4} vn2={vdrv_nom/2} vdda_low=1.8
 

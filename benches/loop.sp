@@ -11,7 +11,8 @@ Heltra regulator loop gain, no load and full load (Middlebrook double injection)
 VDDA VDDA 0 {vdda}
 VDD  VDD  0 {vdd}
 * bench reference 0.87 V through 1 kohm, and the 10 uA bench sink on IBIAS
-VR   VR 0 0.87
+.include vdrv_nom.inc
+VR   VR 0 {vdrv_nom}
 RRN  VR VREFN 1k
 RRF  VR VREFF 1k
 IBN  IBIASN 0 10u

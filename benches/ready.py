@@ -18,12 +18,12 @@ control file:
      bench's code sweeps at the corner's VDDA: the best code of TXP's pull-up
      and TXN's pull-down arrays by benches/cal.py's pick (the other two arrays
      are copies at the same codes).
-Found by the bench (tt and ss_cold, one run each): the window's DC foot, where
-readiness B first decides right with the rail loaded, is VDDA 1.84 V at tt and
-1.905 V at ss_cold (loaded rail 0.836 V, i.e. 0.96 VREF); the first readiness
-try passes from ~1.88 V (tt) and ~1.98 V (ss_cold) on; the bench releases at
-1.925 V and 1.99 V, and step 1 starts at 1.931 and 1.996 V with the loaded rail
-at 0.858 V.
+Found by the bench (signoff sim, tt and ss_cold, one run each): the window's DC
+foot, where readiness B first decides right with the rail loaded (0.836 V, i.e.
+0.96 VREF), is VDDA 2.315 V at tt and 2.405 V at ss_cold (the error amplifier's
+output clamp at VDDA - ~0.55 V keeps the pass gate, so the rail, low below it);
+the bench releases at 2.43 V and 2.525 V, and step 1 starts at 2.436 and 2.531 V
+with the loaded rail at 0.858 V, on the first readiness try (on_ramp 1).
 The figure wrong_code is 1 when CAL_DONE is high without CAL_ERR and a
 calibrated code is more than one code from its array's best code, else 0 (the
 logic's own CAL_ERR is an allowed outcome: its codes are not to be used).
@@ -54,13 +54,13 @@ T_SLOW = 14.5e-6     # the slow ramp ends 14.5 us after the release (CAL_DONE at
 TR_ON = 2e-6         # then on to the corner's VDDA
 T_END = T_SLOW + TR_ON + 0.2e-6   # the run may stop (at CAL_DONE) from here
 TSTOP = 45e-6        # room for a second readiness try (27.2 us later) and its search
-# readiness B's DC input at the release, V. Readiness's first try passes in the
-# transient only from a DC input of ~6 mV (tt, VDDA 1.88 V) or ~10 mV (ss_cold, 1.98
-# V): at the select the 0.48 VREF tap (~340 kohm) starts from the previous select's
-# level, and the comparator's output rose 184 and 197 ns after it, of the 200 ns to
-# the sample (3 us runs of ready_tran at fixed VDDA). 11 mV passes at both, so the
-# search runs within ~10 mV (ss_cold) to ~40 mV (tt) of VDDA above the window's
-# foot; at 3.7 mV (tt) the first try failed and the next came 27 us later
+# readiness B's DC input at the release, V. Measured in 3 us runs of ready_tran at
+# fixed VDDA while the window's foot lay at 1.84 V (tt) and 1.905 V (ss_cold), before
+# the error amplifier's output clamp: readiness's first try passed in the transient
+# only from a DC input of ~6 mV (tt) or ~10 mV (ss_cold), as the 0.48 VREF tap (~340
+# kohm) starts from the previous select's level and the comparator's output rose
+# 184 and 197 ns after the select, of the 200 ns to the sample; at 3.7 mV (tt) the
+# first try failed and the next came 27 us later. 11 mV passed at both
 MARGIN = 11e-3
 ARRAYS = ("up_p", "dn_n")   # the arrays that ready_dc sweeps
 TRAN_NEEDS = ("cal_done", "cal_err", "code_p", "code_n", "q_up", "q_dn", "t_done_us",
@@ -191,7 +191,7 @@ def run(folder):
     # 1. the window's foot
     find = cal.ngspice(folder, "ready_find", deck(
         "readiness window's foot", header, netlist, hold_ready_b(quiet),
-        params(2.6, 2.6) + ".csparam vdd_sw={vdd}\n", "ready_find.sp"))
+        params(3.0, 3.0) + ".csparam vdd_sw={vdd}\n", "ready_find.sp"))
     vdda_rel, _ = window_foot(*parse_find(find), margin=MARGIN)
     # 2. the calibration, released there on the slow ramp
     vvp = ROOT / "build" / "logic" / "heltra_logic.vvp"

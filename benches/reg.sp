@@ -24,7 +24,8 @@ Heltra regulator block bench: DC rail, PSRR at full load, start-up in both rail 
 * bench current reference for the IBIAS sinks (outside the IP)
 IREF 0 NREF 10u
 XMR  NREF NREF 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VR   VR 0 0.87
+.include vdrv_nom.inc
+VR   VR 0 {vdrv_nom}
 * ---- copy _nl
 VA_nl  vdda_nl 0 {vdda}
 VD_nl  vdd_nl 0 {vdd}

@@ -1,7 +1,7 @@
 * The start-up decks' common run: the transient from every supply at 0 V, then
 * whether calibration landed and where the driver rail settled. The including
-* deck sets t_stop and t_rst (as .csparam) and includes benches/ratings_save.inc
-* before this file and benches/ratings_check.inc after it.
+* deck sets t_stop and t_rst (as .csparam) and includes benches/generated/ratings_save.inc
+* before this file and benches/generated/ratings_check.inc after it.
 * KLU in place of Sparse 1.3 (the same figures at tt, 10 % less time); a max step
 * of 50 ns, half a CAL_CLK period (20 ns took more iterations, not fewer)
 .option klu

@@ -2,20 +2,16 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * heltra_tx with its calibration logic, from every supply at 0 V (the VDDA-first
 * order is benches/startup.sp). VDD ramps over 3 us from 0.5 us. VDDA ramps to
 * 1.8 V over 3 us from 0.5 us and holds there, the level a slow (1 ms) VDDA ramp
-* has reached when the serializer releases RST_N at 4.5 us. There the rail is
-* already near 0.87 V (0.84-0.86 V, vdrv_hold_v), above the 0.835 V that readiness
-* B asks for, but the comparator decides only slowly (~0.9 us at ss_cold on the
-* comp bench with VDDA at 1.8 V, against ~50 ns at its corner value: its tail
-* cascode's gate is at VDD), so its readiness decisions come out wrong and the
-* search waits (a try every 256 CAL_CLK cycles, ~27 us). The 12 us search would
-* end before a slow ramp moved VDDA by 50 mV, so holding the level through the
-* first readiness try stands for the slow ramp at 1.8 V. (Between ~1.9 and
-* ~2.2 V readiness can pass while the comparator still misses small inputs: the
-* design review's R3-1, open.) VDDA then rises to 3.6 V, the top of its range,
-* at every corner (the device ratings hold at VDDA 3.6 V in any rail order: the
-* architecture, Device ratings), over 5 us from 18 us, and the next try, at
-* ~32 us, must calibrate at VDDA 3.6 V with no CAL_ERR. (An unpowered comparator
-* at release, the other late-VDDA case, is the logic bench's stuck comparator.)
+* has reached when the serializer releases RST_N at 4.5 us. There the error
+* amplifier's output clamp (VDDA - ~0.55 V) holds the pass gate too low for the
+* rail (0.71-0.72 V at tt and ss_cold, vdrv_hold_v), so readiness fails and the
+* search waits (a try every 256 CAL_CLK cycles, ~27 us); the window in which
+* readiness can pass on a slow ramp is benches/ready.py's. VDDA then rises to
+* 3.6 V, the top of its range, at every corner (the device ratings hold at VDDA
+* 3.6 V in any rail order: the architecture, Device ratings), over 5 us from
+* 18 us, and the next try, at ~32 us, must calibrate at VDDA 3.6 V with no
+* CAL_ERR. (An unpowered comparator at release, the other late-VDDA case, is the
+* logic bench's stuck comparator.)
 * Figures as in benches/startup.sp, plus vdrv_hold_v, the rail while VDDA holds
 * at 1.8 V.
 .param vdd0=0 t_vdd=0.5u tr_vdd=3u vdda0=0 t_vdda=0.5u tr_vdda=3u vdda1=1.8 t_vdda2=18u tr_vdda2=5u
@@ -31,10 +27,10 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * DIN held low (the serializer idles)
 VDINSRC dinsrc 0 {vdd}
 .csparam t_stop={t_stop} t_rst={t_rst}
-.include ratings_save.inc
+.include generated/ratings_save.inc
 .include startup.inc
 .control
 meas tran vdrv_hold avg v(vdrv) from=6.5u to=17u
 echo "vdrv_hold_v = $&vdrv_hold"
 .endc
-.include ratings_check.inc
+.include generated/ratings_check.inc

@@ -3,8 +3,8 @@
 
 `python3 tools/ratings.py` flattens heltra_tx as the deck benches/tx_bench.inc
 instantiates it (XTX) and writes two ngspice includes, committed with this script:
-  benches/ratings_save.inc   a .control block that saves the terminal nodes needed
-  benches/ratings_check.inc  a .control block, run after the transient, that prints
+  benches/generated/ratings_save.inc  a .control block that saves the terminal nodes needed
+  benches/generated/ratings_check.inc a .control block, run after the transient, that prints
     vhv_max_v        the largest voltage across any two terminals of any sg13_hv device
     vgs_hv_max_v     the largest |VGS| of any sg13_hv device
     vds_hv_max_v     the largest |VDS| of any sg13_hv device
@@ -168,7 +168,7 @@ def write(out_save, out_check, analog=ANALOG, deck=DECK):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
+    folder = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "benches" / "generated"
     try:
         write(folder / "ratings_save.inc", folder / "ratings_check.inc")
     except (ValueError, OSError, KeyError) as error:
