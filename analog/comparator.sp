@@ -22,8 +22,9 @@ XMNS  P2 EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMSW  VA CTL VDDA VDDA sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * ---- first stage: hv PMOS pair into an hv NMOS mirror ----
-* tail 20 uA, 4 x the PT diode at 1 uA/um: VSD(sat) ~0.2 V holds it down to VDDA 1.8 V
-XMT   TC   PT VA VA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+* tail 20 uA, 2 x the BP unit (w2 l2 at 10 uA), gate on the bias line (referred to
+* VDDA); a diode of its own at VA put its gate node's NMOS sink at 3.30 V at turn-on
+XMT   TC   BP VA VA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * tail cascode, gate at BP: TC follows VDDA, so the tail keeps its VSD at every VDDA
 XMTC  TAIL BP TC TC sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * pair: 0.5 uA/um, VSG ~0.82 V, gm/ID ~9.5; bulk on the tail (own well, no body effect)
@@ -46,10 +47,6 @@ XMBC  NBV  BP   BC  BC sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=1
 XMNBV NBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * 10 uA to the lv load's diode PBV
 XMNBM PBV  NBV  VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-* 5 uA to the tail's diode PT: the tail's gate is referred to VDDA, not VDD
-XMNT  PT   NBV  VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* tail diode, 1 uA/um like the tail, well at VA; off, held by its own leakage
-XMPT  PT   PT   VA  VA  sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * lv load and its diode, w 4 l 1: small VSG, so PBV leaves XMNBM 0.24-0.34 V of VDS
 XMPBV PBV  PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPL  X2   PBV  VDRV VDRV sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -177,7 +177,7 @@ def params(vdda_dc, vdda_rel):
 
 
 def deck(title, header, netlist, cells, lines, control):
-    return (f"* ready: {title}\n" + header + cal.RSHUNT + netlist
+    return (f"* ready: {title}\n" + header + cal.RSHUNT + cal.SOLVER + netlist
             + (BENCHES / "vdrv_nom.inc").read_text() + cells
             + (BENCHES / "ready_circuit.sp").read_text() + lines
             + (BENCHES / control).read_text() + ".end\n")

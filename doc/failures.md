@@ -420,3 +420,22 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   before, and the full-load DC loop gain at ss_hot is 1.2 dB lower (51.4 dB).
   Kept (3). The reg bench's start-up copies and the start-up decks now take VDDA
   to 3.6 V at every corner, and the crossings add tt and ss at VDDA 3.6 V.
+- **Comparator: the tail diode's NMOS sink at 3.30 V at VDDA 3.6 V.** Seen once the
+  start-up decks took VDDA to 3.6 V at every corner (signoff sim, startup, schematic
+  array): vhv_max 3.288 V at tt, 3.280 at ss_cold, 3.265 at ss_hot and 3.299 at
+  ff_cold, set by XMNT, the 5 uA NMOS sink of the tail's own diode PT (a scratch
+  deck of the comparator alone gave 3.301 V at ff, 85 C). Cause: when off, the
+  tail's source node VA sits ~1.5 V below VDDA; at turn-on the top switch lifts it
+  to VDDA in ~4 ns and carries PT with it through the tail's and the diode's gate
+  capacitance, ~10 ns before the bias branch turns the sink on. Three attempts:
+  (1) PT clamped to VDD when off: VA then sat lower and the step was larger, 3.35 V
+  at tt and 3.40 at ff_cold; (2) clamped to VSS: the tail cascode's off clamp
+  (XMTCF) saw 3.37 V and a start-up run at ff_cold stopped on a too-small step;
+  (3) a 0.14 pF MOS capacitor on PT with the clamp of (1): PT lagged, the tail
+  pulled TC to 3.38 V. Kept: no diode of its own; the tail's gate on the bias line
+  BP (w 4 l 2, 2 x the w 2 l 2 unit, 20 uA), as before the diode was added, with
+  the cascode gates still at BP. The comp bench gives the same speed (ss_cold:
+  decision after 100 mV the other way 67.1 ns, 74.2 ns at VDDA 1.8 V, against 64.4
+  and 73.8 ns with the diode) on 8.6 uA less from VDDA, and the comparator alone
+  peaks at 3.12 V (TC) at ff_cold, 0 C; the startup deck's vhv_max is then 3.054 V
+  at tt, 3.033 at ss_cold and 3.083 at ff_cold (signoff sim, schematic array).
