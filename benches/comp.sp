@@ -16,10 +16,11 @@ Heltra comparator bench: decision time, offset, supply current, device voltages
 * vlv_gate_max (largest lv gate voltage in the comparators), vhv_max (largest
 * voltage across two terminals of the hv devices that can see the most).
 * VDRV (the lv stages' rail) is a source at vdrv_nom, as the regulator holds it.
-* A fourth comparator runs the step-2 sequence at VDDA = vdda_low (1.8 V, near
-* where the regulator stops holding its rail) with its own bias diode on that
-* rail: t_dec_low_ns, t_rec_low_ns, i_vdda_low_ua (the speed that readiness
-* relies on at the bottom of a slow VDDA ramp; the design review, R5-2).
+* A fourth comparator runs the step-2 sequence at VDDA = vdda_low (1.8 V, below
+* the 2.3-2.4 V at which readiness can first pass on a slow VDDA ramp, the
+* ready bench's window foot) with its own bias diode on that rail:
+* t_dec_low_ns, t_rec_low_ns, i_vdda_low_ua (the speed that readiness relies on
+* at the bottom of a slow VDDA ramp; the design review, R5-2).
 .include ../analog/comparator.sp
 .include vdrv_nom.inc
 
