@@ -31,6 +31,10 @@ echo "id_vdrv $&id_vdrv" > cal_dc.out
 echo "id_h2 $&id_h2" >> cal_dc.out
 echo "id_q1 $&id_q1" >> cal_dc.out
 let il = abs(v(txp) - v(txn))/100
+* the first point (n = -1, every leg off) gives no impedance: its divisor is set
+* to 1 so the division holds where both pads sit at exactly one level there
+* (crossing x_ss_bcs_cold stopped on a zero divisor)
+let il[0] = 1
 let z_up_p = (v(vdrv) - v(txp))/il
 let z_dn_n = v(txn)/il
 let z_up_n = (v(vdrv) - v(txn))/il

@@ -20,6 +20,10 @@ if n <> 65
   echo "Error: the sweep gave $&n points, not 65"
 end
 let il = abs(v(txp) - v(txn))/100
+* the first point (n = -1, every leg off) gives no impedance: its divisor is set
+* to 1 so the division holds where both pads sit at exactly one level there
+* (crossing x_ss_bcs_cold stopped on a zero divisor)
+let il[0] = 1
 let z_up_p = (v(vdrv) - v(txp))/il
 let z_dn_n = v(txn)/il
 let vdda_v = v(vdda)[0]

@@ -14,12 +14,16 @@ Crossings:
 - x_ss_bcs_hot: ss MOS, bcs rppd/cmim, 85 C, 1.08 V, 3.0 V
 - x_ff_wcs_cold: ff MOS, wcs rppd/cmim, 0 C, 1.32 V, 3.6 V
 - x_ff_wcs_hot: ff MOS, wcs rppd/cmim, 85 C, 1.32 V, 3.6 V
+- x_tt_vdda_hi: typical at the top of VDDA: tt, 27 C, 1.2 V, 3.6 V, typical passives
+- x_ss_cold_vdda_hi: slow and cold at the top of VDDA: ss, 0 C, 1.08 V, 3.6 V, wcs passives
+- x_ss_hot_vdda_hi: slow and hot at the top of VDDA: ss, 85 C, 1.08 V, 3.6 V, wcs passives
+- x_ss_cold_vdd_hi: slow with both supplies at the top: ss, 0 C, 1.32 V, 3.6 V, wcs passives
 
 Items not met or not run: 0.
 
 Runs made again:
 
-- comp at ss_cold: the run in sim2/spec/comp/ss_cold is replaced by the later one in sim3/spec/comp/ss_cold (the earlier one failed)
+- cal at x_ss_bcs_cold: the run in sim/spec/cal/x_ss_bcs_cold is replaced by the later one in sim2/spec/cal/x_ss_bcs_cold
 
 | crossing | bench | figure | value | held to | met |
 |---|---|---|---|---|---|
@@ -28,16 +32,16 @@ Runs made again:
 | ss_cold | leg | cout_ff | 648 | array output capacitance <= 800 fF (budget) | yes |
 | ss_cold | reg | vdrv_nl | 0.8704 | rail within VREF +-1 % | yes |
 | ss_cold | reg | vdrv_fl | 0.8702 | rail within VREF +-1 % | yes |
-| ss_cold | reg | psrr_fl_db | 42.98 | PSRR at 1 MHz >= 30 dB | yes |
-| ss_cold | reg | vhv_max | 2.054..2.999 | hv devices <= 3.3 V in both start-up orders | yes |
-| ss_cold | comp | t_dec_ns | 51.51 | decision <= 100 ns (one settle cycle) | yes |
-| ss_cold | comp | offset_mv | -0.005004 | offset within 0.3 mV (budget) | yes |
-| ss_cold | comp | vlv_gate_max | 0.9548 | lv gates <= 1.32 V | yes |
-| ss_cold | comp | vhv_max | 2.315 | hv devices <= 3.3 V | yes |
+| ss_cold | reg | psrr_fl_db | 42.9 | PSRR at 1 MHz >= 30 dB | yes |
+| ss_cold | reg | vhv_max | 2.652..3.031 | hv devices <= 3.3 V in both start-up orders | yes |
+| ss_cold | comp | t_dec_ns | 48.26 | decision <= 100 ns (one settle cycle) | yes |
+| ss_cold | comp | offset_mv | 0.009155 | offset within 0.3 mV (budget) | yes |
+| ss_cold | comp | vlv_gate_max | 0.9509 | lv gates <= 1.32 V | yes |
+| ss_cold | comp | vhv_max | 2.55 | hv devices <= 3.3 V | yes |
 | ss_cold | replica | cross_step1_legs | 37.17 | step 1 target inside the code range 16..47 legs | yes |
 | ss_cold | replica | cross_step2_legs | 38.62 | step 2 target inside the code range 16..47 legs | yes |
-| ss_cold | replica | ready_b_mv | 17.51 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| ss_cold | loop | pm_deg | 62.08..79.41 | phase margin >= 45 deg (budget 60) | yes |
+| ss_cold | replica | ready_b_mv | 17.5 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| ss_cold | loop | pm_deg | 62.95..80.1 | phase margin >= 45 deg (budget 60) | yes |
 | ss_cold | cal | cal_done | 1 | CAL_DONE rises | yes |
 | ss_cold | cal | cal_err | 0 | no CAL_ERR | yes |
 | ss_cold | cal | z_up_ohm | 50.82 | 45..55 ohm | yes |
@@ -50,16 +54,16 @@ Runs made again:
 | x_ff_hot_low | leg | cout_ff | 647.4 | array output capacitance <= 800 fF (budget) | yes |
 | x_ff_hot_low | reg | vdrv_nl | 0.8711 | rail within VREF +-1 % | yes |
 | x_ff_hot_low | reg | vdrv_fl | 0.8708 | rail within VREF +-1 % | yes |
-| x_ff_hot_low | reg | psrr_fl_db | 39.02 | PSRR at 1 MHz >= 30 dB | yes |
-| x_ff_hot_low | reg | vhv_max | 2.24..2.909 | hv devices <= 3.3 V in both start-up orders | yes |
-| x_ff_hot_low | comp | t_dec_ns | 50.93 | decision <= 100 ns (one settle cycle) | yes |
-| x_ff_hot_low | comp | offset_mv | 0.01306 | offset within 0.3 mV (budget) | yes |
-| x_ff_hot_low | comp | vlv_gate_max | 0.9339 | lv gates <= 1.32 V | yes |
-| x_ff_hot_low | comp | vhv_max | 2.444 | hv devices <= 3.3 V | yes |
+| x_ff_hot_low | reg | psrr_fl_db | 38.9 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ff_hot_low | reg | vhv_max | 2.839..2.948 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ff_hot_low | comp | t_dec_ns | 48.47 | decision <= 100 ns (one settle cycle) | yes |
+| x_ff_hot_low | comp | offset_mv | 0.02612 | offset within 0.3 mV (budget) | yes |
+| x_ff_hot_low | comp | vlv_gate_max | 0.9288 | lv gates <= 1.32 V | yes |
+| x_ff_hot_low | comp | vhv_max | 2.555 | hv devices <= 3.3 V | yes |
 | x_ff_hot_low | replica | cross_step1_legs | 31.35 | step 1 target inside the code range 16..47 legs | yes |
 | x_ff_hot_low | replica | cross_step2_legs | 29.93 | step 2 target inside the code range 16..47 legs | yes |
 | x_ff_hot_low | replica | ready_b_mv | 18.08 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| x_ff_hot_low | loop | pm_deg | 64.99..80.3 | phase margin >= 45 deg (budget 60) | yes |
+| x_ff_hot_low | loop | pm_deg | 66.11..81.19 | phase margin >= 45 deg (budget 60) | yes |
 | x_ff_hot_low | cal | cal_done | 1 | CAL_DONE rises | yes |
 | x_ff_hot_low | cal | cal_err | 0 | no CAL_ERR | yes |
 | x_ff_hot_low | cal | z_up_ohm | 50.02 | 45..55 ohm | yes |
@@ -72,16 +76,16 @@ Runs made again:
 | x_ss_bcs_cold | leg | cout_ff | 653.4 | array output capacitance <= 800 fF (budget) | yes |
 | x_ss_bcs_cold | reg | vdrv_nl | 0.8704 | rail within VREF +-1 % | yes |
 | x_ss_bcs_cold | reg | vdrv_fl | 0.8702 | rail within VREF +-1 % | yes |
-| x_ss_bcs_cold | reg | psrr_fl_db | 42.41 | PSRR at 1 MHz >= 30 dB | yes |
-| x_ss_bcs_cold | reg | vhv_max | 2.054..2.999 | hv devices <= 3.3 V in both start-up orders | yes |
-| x_ss_bcs_cold | comp | t_dec_ns | 51.04 | decision <= 100 ns (one settle cycle) | yes |
-| x_ss_bcs_cold | comp | offset_mv | -0.003568 | offset within 0.3 mV (budget) | yes |
-| x_ss_bcs_cold | comp | vlv_gate_max | 0.9462 | lv gates <= 1.32 V | yes |
-| x_ss_bcs_cold | comp | vhv_max | 2.315 | hv devices <= 3.3 V | yes |
+| x_ss_bcs_cold | reg | psrr_fl_db | 42.31 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ss_bcs_cold | reg | vhv_max | 2.652..3.119 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ss_bcs_cold | comp | t_dec_ns | 47.81 | decision <= 100 ns (one settle cycle) | yes |
+| x_ss_bcs_cold | comp | offset_mv | 0.01029 | offset within 0.3 mV (budget) | yes |
+| x_ss_bcs_cold | comp | vlv_gate_max | 0.9511 | lv gates <= 1.32 V | yes |
+| x_ss_bcs_cold | comp | vhv_max | 2.554 | hv devices <= 3.3 V | yes |
 | x_ss_bcs_cold | replica | cross_step1_legs | 30.89 | step 1 target inside the code range 16..47 legs | yes |
 | x_ss_bcs_cold | replica | cross_step2_legs | 33.64 | step 2 target inside the code range 16..47 legs | yes |
-| x_ss_bcs_cold | replica | ready_b_mv | 17.58 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| x_ss_bcs_cold | loop | pm_deg | 63.84..79.3 | phase margin >= 45 deg (budget 60) | yes |
+| x_ss_bcs_cold | replica | ready_b_mv | 17.57 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ss_bcs_cold | loop | pm_deg | 64.84..80.1 | phase margin >= 45 deg (budget 60) | yes |
 | x_ss_bcs_cold | cal | cal_done | 1 | CAL_DONE rises | yes |
 | x_ss_bcs_cold | cal | cal_err | 0 | no CAL_ERR | yes |
 | x_ss_bcs_cold | cal | z_up_ohm | 50.83 | 45..55 ohm | yes |
@@ -94,16 +98,16 @@ Runs made again:
 | x_ss_bcs_hot | leg | cout_ff | 656.6 | array output capacitance <= 800 fF (budget) | yes |
 | x_ss_bcs_hot | reg | vdrv_nl | 0.8707 | rail within VREF +-1 % | yes |
 | x_ss_bcs_hot | reg | vdrv_fl | 0.8704 | rail within VREF +-1 % | yes |
-| x_ss_bcs_hot | reg | psrr_fl_db | 38.6 | PSRR at 1 MHz >= 30 dB | yes |
-| x_ss_bcs_hot | reg | vhv_max | 2.118..2.99 | hv devices <= 3.3 V in both start-up orders | yes |
-| x_ss_bcs_hot | comp | t_dec_ns | 54.13 | decision <= 100 ns (one settle cycle) | yes |
-| x_ss_bcs_hot | comp | offset_mv | -0.0137 | offset within 0.3 mV (budget) | yes |
-| x_ss_bcs_hot | comp | vlv_gate_max | 0.9396 | lv gates <= 1.32 V | yes |
-| x_ss_bcs_hot | comp | vhv_max | 2.359 | hv devices <= 3.3 V | yes |
+| x_ss_bcs_hot | reg | psrr_fl_db | 38.49 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ss_bcs_hot | reg | vhv_max | 2.716..3.099 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ss_bcs_hot | comp | t_dec_ns | 50.5 | decision <= 100 ns (one settle cycle) | yes |
+| x_ss_bcs_hot | comp | offset_mv | -0.005388 | offset within 0.3 mV (budget) | yes |
+| x_ss_bcs_hot | comp | vlv_gate_max | 0.9365 | lv gates <= 1.32 V | yes |
+| x_ss_bcs_hot | comp | vhv_max | 2.469 | hv devices <= 3.3 V | yes |
 | x_ss_bcs_hot | replica | cross_step1_legs | 31.55 | step 1 target inside the code range 16..47 legs | yes |
 | x_ss_bcs_hot | replica | cross_step2_legs | 33.72 | step 2 target inside the code range 16..47 legs | yes |
 | x_ss_bcs_hot | replica | ready_b_mv | 17.58 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| x_ss_bcs_hot | loop | pm_deg | 65.44..80.6 | phase margin >= 45 deg (budget 60) | yes |
+| x_ss_bcs_hot | loop | pm_deg | 66.54..81.46 | phase margin >= 45 deg (budget 60) | yes |
 | x_ss_bcs_hot | cal | cal_done | 1 | CAL_DONE rises | yes |
 | x_ss_bcs_hot | cal | cal_err | 0 | no CAL_ERR | yes |
 | x_ss_bcs_hot | cal | z_up_ohm | 49.73 | 45..55 ohm | yes |
@@ -116,16 +120,16 @@ Runs made again:
 | x_ff_wcs_cold | leg | cout_ff | 634 | array output capacitance <= 800 fF (budget) | yes |
 | x_ff_wcs_cold | reg | vdrv_nl | 0.8716 | rail within VREF +-1 % | yes |
 | x_ff_wcs_cold | reg | vdrv_fl | 0.8714 | rail within VREF +-1 % | yes |
-| x_ff_wcs_cold | reg | psrr_fl_db | 47.3 | PSRR at 1 MHz >= 30 dB | yes |
-| x_ff_wcs_cold | reg | vhv_max | 2.776..3.21 | hv devices <= 3.3 V in both start-up orders | yes |
-| x_ff_wcs_cold | comp | t_dec_ns | 49.43 | decision <= 100 ns (one settle cycle) | yes |
-| x_ff_wcs_cold | comp | offset_mv | 0.004272 | offset within 0.3 mV (budget) | yes |
-| x_ff_wcs_cold | comp | vlv_gate_max | 0.9423 | lv gates <= 1.32 V | yes |
-| x_ff_wcs_cold | comp | vhv_max | 3 | hv devices <= 3.3 V | yes |
+| x_ff_wcs_cold | reg | psrr_fl_db | 47.24 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ff_wcs_cold | reg | vhv_max | 2.777..2.97 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ff_wcs_cold | comp | t_dec_ns | 47.92 | decision <= 100 ns (one settle cycle) | yes |
+| x_ff_wcs_cold | comp | offset_mv | 0.01174 | offset within 0.3 mV (budget) | yes |
+| x_ff_wcs_cold | comp | vlv_gate_max | 0.9456 | lv gates <= 1.32 V | yes |
+| x_ff_wcs_cold | comp | vhv_max | 3.095 | hv devices <= 3.3 V | yes |
 | x_ff_wcs_cold | replica | cross_step1_legs | 36.6 | step 1 target inside the code range 16..47 legs | yes |
 | x_ff_wcs_cold | replica | cross_step2_legs | 34.64 | step 2 target inside the code range 16..47 legs | yes |
-| x_ff_wcs_cold | replica | ready_b_mv | 17.51 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| x_ff_wcs_cold | loop | pm_deg | 61.3..78.4 | phase margin >= 45 deg (budget 60) | yes |
+| x_ff_wcs_cold | replica | ready_b_mv | 17.5 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ff_wcs_cold | loop | pm_deg | 62.24..79.17 | phase margin >= 45 deg (budget 60) | yes |
 | x_ff_wcs_cold | cal | cal_done | 1 | CAL_DONE rises | yes |
 | x_ff_wcs_cold | cal | cal_err | 0 | no CAL_ERR | yes |
 | x_ff_wcs_cold | cal | z_up_ohm | 49.68 | 45..55 ohm | yes |
@@ -138,16 +142,16 @@ Runs made again:
 | x_ff_wcs_hot | leg | cout_ff | 636.5 | array output capacitance <= 800 fF (budget) | yes |
 | x_ff_wcs_hot | reg | vdrv_nl | 0.872 | rail within VREF +-1 % | yes |
 | x_ff_wcs_hot | reg | vdrv_fl | 0.8718 | rail within VREF +-1 % | yes |
-| x_ff_wcs_hot | reg | psrr_fl_db | 45.3 | PSRR at 1 MHz >= 30 dB | yes |
-| x_ff_wcs_hot | reg | vhv_max | 2.839..3.021 | hv devices <= 3.3 V in both start-up orders | yes |
-| x_ff_wcs_hot | comp | t_dec_ns | 52.02 | decision <= 100 ns (one settle cycle) | yes |
-| x_ff_wcs_hot | comp | offset_mv | -0.002911 | offset within 0.3 mV (budget) | yes |
-| x_ff_wcs_hot | comp | vlv_gate_max | 0.9359 | lv gates <= 1.32 V | yes |
-| x_ff_wcs_hot | comp | vhv_max | 3.044 | hv devices <= 3.3 V | yes |
+| x_ff_wcs_hot | reg | psrr_fl_db | 45.23 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ff_wcs_hot | reg | vhv_max | 2.839..2.937 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ff_wcs_hot | comp | t_dec_ns | 50.27 | decision <= 100 ns (one settle cycle) | yes |
+| x_ff_wcs_hot | comp | offset_mv | 0.01249 | offset within 0.3 mV (budget) | yes |
+| x_ff_wcs_hot | comp | vlv_gate_max | 0.9337 | lv gates <= 1.32 V | yes |
+| x_ff_wcs_hot | comp | vhv_max | 3.155 | hv devices <= 3.3 V | yes |
 | x_ff_wcs_hot | replica | cross_step1_legs | 37.34 | step 1 target inside the code range 16..47 legs | yes |
 | x_ff_wcs_hot | replica | cross_step2_legs | 35.2 | step 2 target inside the code range 16..47 legs | yes |
-| x_ff_wcs_hot | replica | ready_b_mv | 18.31 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
-| x_ff_wcs_hot | loop | pm_deg | 62.73..79.45 | phase margin >= 45 deg (budget 60) | yes |
+| x_ff_wcs_hot | replica | ready_b_mv | 18.3 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ff_wcs_hot | loop | pm_deg | 63.8..80.31 | phase margin >= 45 deg (budget 60) | yes |
 | x_ff_wcs_hot | cal | cal_done | 1 | CAL_DONE rises | yes |
 | x_ff_wcs_hot | cal | cal_err | 0 | no CAL_ERR | yes |
 | x_ff_wcs_hot | cal | z_up_ohm | 50.43 | 45..55 ohm | yes |
@@ -155,3 +159,91 @@ Runs made again:
 | x_ff_wcs_hot | cal | code_error | 0 | cal_code <= 1 | yes |
 | x_ff_wcs_hot | cal | swing_vppd | 0.8679 | >= 0.8 Vppd | yes |
 | x_ff_wcs_hot | cal | legs | 35..37 | >= 25 legs | yes |
+| x_tt_vdda_hi | leg | count_dn | 33.82 | legs for 50 ohm, 25..47 | yes |
+| x_tt_vdda_hi | leg | count_up | 34.04 | legs for 50 ohm, 25..47 | yes |
+| x_tt_vdda_hi | leg | cout_ff | 644.3 | array output capacitance <= 800 fF (budget) | yes |
+| x_tt_vdda_hi | reg | vdrv_nl | 0.8715 | rail within VREF +-1 % | yes |
+| x_tt_vdda_hi | reg | vdrv_fl | 0.8713 | rail within VREF +-1 % | yes |
+| x_tt_vdda_hi | reg | psrr_fl_db | 45.65 | PSRR at 1 MHz >= 30 dB | yes |
+| x_tt_vdda_hi | reg | vhv_max | 2.733..3.046 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_tt_vdda_hi | comp | t_dec_ns | 49.57 | decision <= 100 ns (one settle cycle) | yes |
+| x_tt_vdda_hi | comp | offset_mv | -0.01566 | offset within 0.3 mV (budget) | yes |
+| x_tt_vdda_hi | comp | vlv_gate_max | 0.945 | lv gates <= 1.32 V | yes |
+| x_tt_vdda_hi | comp | vhv_max | 3.108 | hv devices <= 3.3 V | yes |
+| x_tt_vdda_hi | replica | cross_step1_legs | 33.8 | step 1 target inside the code range 16..47 legs | yes |
+| x_tt_vdda_hi | replica | cross_step2_legs | 34.02 | step 2 target inside the code range 16..47 legs | yes |
+| x_tt_vdda_hi | replica | ready_b_mv | 17.56 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_tt_vdda_hi | loop | pm_deg | 64.01..79.75 | phase margin >= 45 deg (budget 60) | yes |
+| x_tt_vdda_hi | cal | cal_done | 1 | CAL_DONE rises | yes |
+| x_tt_vdda_hi | cal | cal_err | 0 | no CAL_ERR | yes |
+| x_tt_vdda_hi | cal | z_up_ohm | 50.03 | 45..55 ohm | yes |
+| x_tt_vdda_hi | cal | z_dn_ohm | 49.73 | 45..55 ohm | yes |
+| x_tt_vdda_hi | cal | code_error | 0 | cal_code <= 1 | yes |
+| x_tt_vdda_hi | cal | swing_vppd | 0.8724 | >= 0.8 Vppd | yes |
+| x_tt_vdda_hi | cal | legs | 34 | >= 25 legs | yes |
+| x_ss_cold_vdda_hi | leg | count_dn | 37.17 | legs for 50 ohm, 25..47 | yes |
+| x_ss_cold_vdda_hi | leg | count_up | 38.61 | legs for 50 ohm, 25..47 | yes |
+| x_ss_cold_vdda_hi | leg | cout_ff | 648 | array output capacitance <= 800 fF (budget) | yes |
+| x_ss_cold_vdda_hi | reg | vdrv_nl | 0.8712 | rail within VREF +-1 % | yes |
+| x_ss_cold_vdda_hi | reg | vdrv_fl | 0.871 | rail within VREF +-1 % | yes |
+| x_ss_cold_vdda_hi | reg | psrr_fl_db | 42.99 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ss_cold_vdda_hi | reg | vhv_max | 2.652..3.031 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ss_cold_vdda_hi | comp | t_dec_ns | 48.11 | decision <= 100 ns (one settle cycle) | yes |
+| x_ss_cold_vdda_hi | comp | offset_mv | 0.009486 | offset within 0.3 mV (budget) | yes |
+| x_ss_cold_vdda_hi | comp | vlv_gate_max | 0.9507 | lv gates <= 1.32 V | yes |
+| x_ss_cold_vdda_hi | comp | vhv_max | 3.154 | hv devices <= 3.3 V | yes |
+| x_ss_cold_vdda_hi | replica | cross_step1_legs | 37.17 | step 1 target inside the code range 16..47 legs | yes |
+| x_ss_cold_vdda_hi | replica | cross_step2_legs | 38.62 | step 2 target inside the code range 16..47 legs | yes |
+| x_ss_cold_vdda_hi | replica | ready_b_mv | 17.5 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ss_cold_vdda_hi | loop | pm_deg | 62.85..80.07 | phase margin >= 45 deg (budget 60) | yes |
+| x_ss_cold_vdda_hi | cal | cal_done | 1 | CAL_DONE rises | yes |
+| x_ss_cold_vdda_hi | cal | cal_err | 0 | no CAL_ERR | yes |
+| x_ss_cold_vdda_hi | cal | z_up_ohm | 50.79 | 45..55 ohm | yes |
+| x_ss_cold_vdda_hi | cal | z_dn_ohm | 50.23 | 45..55 ohm | yes |
+| x_ss_cold_vdda_hi | cal | code_error | 0..1 | cal_code <= 1 | yes |
+| x_ss_cold_vdda_hi | cal | swing_vppd | 0.8666 | >= 0.8 Vppd | yes |
+| x_ss_cold_vdda_hi | cal | legs | 37..38 | >= 25 legs | yes |
+| x_ss_hot_vdda_hi | leg | count_dn | 37.94 | legs for 50 ohm, 25..47 | yes |
+| x_ss_hot_vdda_hi | leg | count_up | 39.02 | legs for 50 ohm, 25..47 | yes |
+| x_ss_hot_vdda_hi | leg | cout_ff | 650.8 | array output capacitance <= 800 fF (budget) | yes |
+| x_ss_hot_vdda_hi | reg | vdrv_nl | 0.8716 | rail within VREF +-1 % | yes |
+| x_ss_hot_vdda_hi | reg | vdrv_fl | 0.8713 | rail within VREF +-1 % | yes |
+| x_ss_hot_vdda_hi | reg | psrr_fl_db | 39.31 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ss_hot_vdda_hi | reg | vhv_max | 2.716..3.02 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ss_hot_vdda_hi | comp | t_dec_ns | 50.79 | decision <= 100 ns (one settle cycle) | yes |
+| x_ss_hot_vdda_hi | comp | offset_mv | -0.008127 | offset within 0.3 mV (budget) | yes |
+| x_ss_hot_vdda_hi | comp | vlv_gate_max | 0.9363 | lv gates <= 1.32 V | yes |
+| x_ss_hot_vdda_hi | comp | vhv_max | 3.075 | hv devices <= 3.3 V | yes |
+| x_ss_hot_vdda_hi | replica | cross_step1_legs | 37.94 | step 1 target inside the code range 16..47 legs | yes |
+| x_ss_hot_vdda_hi | replica | cross_step2_legs | 39.06 | step 2 target inside the code range 16..47 legs | yes |
+| x_ss_hot_vdda_hi | replica | ready_b_mv | 17.5 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ss_hot_vdda_hi | loop | pm_deg | 64.43..81.37 | phase margin >= 45 deg (budget 60) | yes |
+| x_ss_hot_vdda_hi | cal | cal_done | 1 | CAL_DONE rises | yes |
+| x_ss_hot_vdda_hi | cal | cal_err | 0 | no CAL_ERR | yes |
+| x_ss_hot_vdda_hi | cal | z_up_ohm | 49.99 | 45..55 ohm | yes |
+| x_ss_hot_vdda_hi | cal | z_dn_ohm | 49.92 | 45..55 ohm | yes |
+| x_ss_hot_vdda_hi | cal | code_error | 0 | cal_code <= 1 | yes |
+| x_ss_hot_vdda_hi | cal | swing_vppd | 0.8717 | >= 0.8 Vppd | yes |
+| x_ss_hot_vdda_hi | cal | legs | 38..39 | >= 25 legs | yes |
+| x_ss_cold_vdd_hi | leg | count_dn | 36.62 | legs for 50 ohm, 25..47 | yes |
+| x_ss_cold_vdd_hi | leg | count_up | 38.61 | legs for 50 ohm, 25..47 | yes |
+| x_ss_cold_vdd_hi | leg | cout_ff | 642.8 | array output capacitance <= 800 fF (budget) | yes |
+| x_ss_cold_vdd_hi | reg | vdrv_nl | 0.8712 | rail within VREF +-1 % | yes |
+| x_ss_cold_vdd_hi | reg | vdrv_fl | 0.871 | rail within VREF +-1 % | yes |
+| x_ss_cold_vdd_hi | reg | psrr_fl_db | 47.35 | PSRR at 1 MHz >= 30 dB | yes |
+| x_ss_cold_vdd_hi | reg | vhv_max | 2.652..3.032 | hv devices <= 3.3 V in both start-up orders | yes |
+| x_ss_cold_vdd_hi | comp | t_dec_ns | 51.86 | decision <= 100 ns (one settle cycle) | yes |
+| x_ss_cold_vdd_hi | comp | offset_mv | -0.05192 | offset within 0.3 mV (budget) | yes |
+| x_ss_cold_vdd_hi | comp | vlv_gate_max | 0.9514 | lv gates <= 1.32 V | yes |
+| x_ss_cold_vdd_hi | comp | vhv_max | 3.118 | hv devices <= 3.3 V | yes |
+| x_ss_cold_vdd_hi | replica | cross_step1_legs | 36.61 | step 1 target inside the code range 16..47 legs | yes |
+| x_ss_cold_vdd_hi | replica | cross_step2_legs | 38.44 | step 2 target inside the code range 16..47 legs | yes |
+| x_ss_cold_vdd_hi | replica | ready_b_mv | 17.52 | readiness B decides (VDRV/2 above 0.48 VREF) | yes |
+| x_ss_cold_vdd_hi | loop | pm_deg | 62.85..79.49 | phase margin >= 45 deg (budget 60) | yes |
+| x_ss_cold_vdd_hi | cal | cal_done | 1 | CAL_DONE rises | yes |
+| x_ss_cold_vdd_hi | cal | cal_err | 0 | no CAL_ERR | yes |
+| x_ss_cold_vdd_hi | cal | z_up_ohm | 50.8 | 45..55 ohm | yes |
+| x_ss_cold_vdd_hi | cal | z_dn_ohm | 49.48 | 45..55 ohm | yes |
+| x_ss_cold_vdd_hi | cal | code_error | 0..1 | cal_code <= 1 | yes |
+| x_ss_cold_vdd_hi | cal | swing_vppd | 0.8698 | >= 0.8 Vppd | yes |
+| x_ss_cold_vdd_hi | cal | legs | 37..38 | >= 25 legs | yes |

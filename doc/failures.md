@@ -439,3 +439,10 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   and 73.8 ns with the diode) on 8.6 uA less from VDDA, and the comparator alone
   peaks at 3.12 V (TC) at ff_cold, 0 C; the startup deck's vhv_max is then 3.054 V
   at tt, 3.033 at ss_cold and 3.083 at ff_cold (signoff sim, schematic array).
+- **Cal bench stopped on a zero divisor at crossing x_ss_bcs_cold.** The sweep run's
+  first point (every leg off) carries no current; there both pads sat at exactly
+  one level, and the vector division of the impedances stopped ngspice. Cause: the
+  decks divided every point, the first one too, by the load current. Fix: the
+  first point's divisor set to 1 (it gives no impedance) in benches/cal_dc.sp and
+  benches/ready_dc.sp; the crossing run again (make crossings, then a cal run at
+  x_ss_bcs_cold): calibrated 17/15, within one code of the best.
