@@ -9,17 +9,6 @@ V_on = 1/4 V_DD,Tx with the off side open, and V_op - V_on). Every parameter com
 from a block simulation that benches/model.py makes at the same corner and writes to
 model_params.json; the deck that measured it is named beside its use.
 
-Functions:
-  load_params(path)             the parameters file; a missing or garbled file or key raises
-  leg_parts(params, kind, v)    unit leg R_leg = R_switch + R_rppd at the voltage v across it
-  array_impedance(r_leg, code)  Z(code) = R_leg / (16 + code)
-  impedance_error_pct, best_code, code_step_pct
-  dc_levels(...)                I = VDRV / (Z_up + R_load + Z_dn), Vdiff = I R_load, swing 2 Vdiff
-  operating_point(params)       the driven levels, codes and impedances, solved together
-  eye(params, ui, ...)          PRBS7 eye height by superposition of edge responses, VDRV ripple
-  ripple_jitter_ps_per_mv(params, f)   VDD ripple -> delay modulation, ps pp per mV
-  noise_estimates(params, ...)  the .noise figures against a quarter leg and the eye (estimates)
-
 ngspice has no periodic noise analysis and its devices are silent in transient: every
 noise figure here is an estimate from .noise in a static state, and is named "est".
 """
