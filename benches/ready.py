@@ -14,10 +14,12 @@ control file:
   2. ready_tran.sp: VDDA ramps at 3.3 V/ms (a 1 ms ramp to 3.3 V), RST_N is
      released as it passes vdda_release, the logic calibrates on that slow
      ramp (14.5 us), then VDDA goes on to the corner's level in 2 us;
-  3. ready_dc.sp with benches/cal_outputs.sp, the data-1 half of the cal
-     bench's code sweeps at the corner's VDDA: the best code of TXP's pull-up
-     and TXN's pull-down arrays by benches/cal.py's pick (the other two arrays
-     are copies at the same codes).
+  3. ready_dc.sp with benches/cal_outputs.sp, code sweeps at the corner's
+     VDDA over the calibrated code +-4 (WINDOW): the best code of TXP's pull-up
+     and TXN's pull-down arrays, nearest 50 ohm as benches/cal.py picks it (the
+     other two arrays are copies at the same codes). The impedance falls with
+     every code (one more leg), so a best code inside the window is the best of
+     all 32; one at a window edge short of 0 or 31 fails the run.
 Found by the bench (signoff sim, tt and ss_cold, one run each): the window's DC
 foot, where readiness B first decides right with the rail loaded (0.836 V, i.e.
 0.96 VREF), is VDDA 2.315 V at tt and 2.405 V at ss_cold (the error amplifier's
@@ -63,6 +65,7 @@ TSTOP = 45e-6        # room for a second readiness try (27.2 us later) and its s
 # first try failed and the next came 27 us later. 11 mV passed at both
 MARGIN = 11e-3
 ARRAYS = ("up_p", "dn_n")   # the arrays that ready_dc sweeps
+WINDOW = 4                  # ready_dc sweeps each array's calibrated code +-WINDOW
 TRAN_NEEDS = ("cal_done", "cal_err", "code_p", "code_n", "q_up", "q_dn", "t_done_us",
               "t_step1_us", "vdda_step1_v", "vdrv_step1_v", "vdda_end_v")
 
@@ -137,6 +140,24 @@ def wrong_code(tran, best):
     return int(max(abs(codes[array[:2]] - best[array]) for array in ARRAYS) > 1)
 
 
+def window_best(table):
+    """The best code of a contiguous window of codes ({code: ohm}), nearest TARGET
+    (a tie to the lower code). The impedance must fall with every code; a best code
+    at the window's edge, unless that edge is code 0 or 31, fails (it may lie beyond)."""
+    codes = sorted(table)
+    if len(codes) < 3 or codes != list(range(codes[0], codes[-1] + 1)) or codes[0] < 0 or codes[-1] > 31:
+        raise BadInput(f"the sweep window is not 3 or more contiguous codes in 0..31: {codes}")
+    ohms = [table[code] for code in codes]
+    if not all(math.isfinite(z) and z > 0 for z in ohms):
+        raise BadInput("the sweep window has an impedance that is not a positive number")
+    if any(b >= a for a, b in zip(ohms, ohms[1:])):
+        raise BadInput("the impedance does not fall with every code in the sweep window")
+    best = min(codes, key=lambda code: (abs(table[code] - cal.TARGET), code))
+    if (best == codes[0] and best > 0) or (best == codes[-1] and best < 31):
+        raise BadInput(f"the best code {best} lies at the sweep window's edge {codes[0]}..{codes[-1]}")
+    return best
+
+
 def on_ramp(t_step1_us, t_done_us):
     """1 when step 1 started and CAL_DONE rose while VDDA was still on its slow ramp
     (the whole search ran at the window's foot, as the bench means it to), else 0
@@ -183,6 +204,13 @@ def deck(title, header, netlist, cells, lines, control):
             + (BENCHES / control).read_text() + ".end\n")
 
 
+def windows(codes):
+    """The .csparam line of ready_dc's two sweep windows, each calibrated code +-WINDOW in 0..31."""
+    (up_lo, up_hi), (dn_lo, dn_hi) = ((max(0, codes[k] - WINDOW), min(31, codes[k] + WINDOW))
+                                      for k in ("code_p", "code_n"))
+    return f".csparam up_lo={up_lo} up_hi={up_hi} dn_lo={dn_lo} dn_hi={dn_hi}\n"
+
+
 def run(folder):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -214,7 +242,8 @@ def run(folder):
         cal.hold_logic(cal.output_path(cells, keep=True)),
         (BENCHES / "cal_outputs.sp").read_text() + ".model heltra_hold d_pulldown\n"
         + params("{vdda}", "{vdda}")
-        + f".param code_p={codes['code_p']} code_n={codes['code_n']}\n", "ready_dc.sp"))
+        + f".param code_p={codes['code_p']} code_n={codes['code_n']}\n"
+        + windows(codes), "ready_dc.sp"))
     return find, tran, dc
 
 
@@ -232,7 +261,7 @@ def figures(find, tran, dc):
     dc_facts, sweeps = cal.parse(dc)
     if "vdda_v" not in dc_facts or any(sweeps[array] for array in cal.ARRAYS if array not in ARRAYS):
         raise BadInput("the sweep run's file lacks vdda_v or holds other arrays")
-    best = {array: cal.best_code(sweeps[array]) for array in ARRAYS}
+    best = {array: window_best(sweeps[array]) for array in ARRAYS}
     out = {"wrong_code": [wrong_code(tran_facts, best)],
            "on_ramp": [on_ramp(tran_facts["t_step1_us"], tran_facts["t_done_us"])],
            "cal_done": [tran_facts["cal_done"]], "cal_err": [tran_facts["cal_err"]],

@@ -231,3 +231,61 @@ def test_script_missing_or_garbled_files_fail(tmp_path):
                        capture_output=True, text=True, cwd=tmp_path, timeout=60,
                        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert r.returncode != 0
+
+
+# ---- the best code of a sweep window ----
+def window(lo, hi, centre):
+    return {code: 50.0 + 1.5 * (centre - code) for code in range(lo, hi + 1)}
+
+
+def test_window_best_known_answers():
+    assert ready.window_best(window(14, 22, 18)) == 18
+    assert ready.window_best(window(14, 22, 15)) == 15
+    # a tie (49.25 and 50.75 ohm) goes to the lower code
+    table = window(14, 22, 18)
+    table = {code: 50.0 + 1.5 * (17.5 - code) for code in table}
+    assert ready.window_best(table) == 17
+
+
+def test_window_best_at_an_inner_edge_fails_either_side():
+    for centre in (14, 22, 12, 25):
+        with pytest.raises(ready.BadInput):
+            ready.window_best(window(14, 22, centre))
+
+
+def test_window_best_at_a_range_end_stands():
+    assert ready.window_best(window(0, 4, -2)) == 0
+    assert ready.window_best(window(27, 31, 33)) == 31
+
+
+def test_window_must_fall_with_code_and_be_contiguous():
+    table = window(14, 22, 18)
+    table[20], table[21] = table[21], table[20]
+    with pytest.raises(ready.BadInput):
+        ready.window_best(table)
+    table = window(14, 22, 18)
+    del table[16]
+    with pytest.raises(ready.BadInput):
+        ready.window_best(table)
+    with pytest.raises(ready.BadInput):
+        ready.window_best(window(14, 15, 14))
+    table = window(14, 22, 18)
+    table[15] = float("nan")
+    with pytest.raises(ready.BadInput):
+        ready.window_best(table)
+
+
+def test_windows_clip_to_the_code_range():
+    assert ready.windows({"code_p": 18, "code_n": 2}) == ".csparam up_lo=14 up_hi=22 dn_lo=0 dn_hi=6\n"
+    assert ready.windows({"code_p": 30, "code_n": 27}) == ".csparam up_lo=26 up_hi=31 dn_lo=23 dn_hi=31\n"
+
+
+def test_script_window_sweep_gives_the_same_pick(tmp_path):
+    lines = ["vdda_v 3.3"]
+    for array, centre in (("up_p", 19), ("dn_n", 17)):
+        for code in range(14, 23):
+            lines.append(f"sweep {array} {code} {50.0 + 1.5 * (centre - code)}")
+    r = run_files(tmp_path, TRAN.replace("CP", "18").replace("CN", "18"), "\n".join(lines) + "\n")
+    assert r.returncode == 0, r.stderr
+    assert (figure(r.stdout, "best_code_p"), figure(r.stdout, "best_code_n")) == (19, 17)
+    assert figure(r.stdout, "wrong_code") == 0

@@ -446,3 +446,14 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   first point's divisor set to 1 (it gives no impedance) in benches/cal_dc.sp and
   benches/ready_dc.sp; the crossing run again (make crossings, then a cal run at
   x_ss_bcs_cold): calibrated 17/15, within one code of the best.
+- **startup_late stopped at ss_cold on a too-small time step (40.74 us, node
+  vref).** Seen in a clean-clone CI run after the comparator and regulator changes
+  (the extracted leg array); the same deck run alone stopped at the same time.
+  Cause: the VREF pin had no capacitance of its own in the whole-circuit benches
+  (the reference through 1 kohm into the amplifier's gate and the rhigh readiness
+  divider). Tried on that deck: XSPICE truncation tolerance 1 or reltol 2e-4 both
+  ran through but took 899 and 915 CPU s against ~500; 0.5 pF at the pin stopped at
+  the same time; 2 pF and 10 pF ran through (477 and 493 s) with the same figures.
+  Kept: a 10 pF bypass at the pin (a 16 MHz filter with the 1 kohm), in every
+  whole-circuit bench (benches/tx_bench.inc, cal_circuit.sp, ready_circuit.sp,
+  top8g.sp); the datasheet gives VREF's source as 1 kohm with 10 pF at the pin.
