@@ -49,10 +49,6 @@ VDDB vddb 0 pwl(0 {vdd0} {t_vdd} {vdd0} {t_vdd+tr_vdd} {vdd})
 .include vdrv_nom.inc
 VR   vr 0 {vdrv_nom}
 RVR  vr vref 1k
-* the reference's bypass at the VREF pin, 10 pF (a 16 MHz filter with the 1 kohm):
-* with none, the node held only the amplifier's gate and the rhigh readiness
-* divider, and startup_late at ss_cold stopped on a too-small time step at 40.7 us
-CVREF vref 0 10p
 IREF 0 nref 10u
 XMR  nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI  ibias nref 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

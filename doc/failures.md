@@ -454,6 +454,10 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   divider). Tried on that deck: XSPICE truncation tolerance 1 or reltol 2e-4 both
   ran through but took 899 and 915 CPU s against ~500; 0.5 pF at the pin stopped at
   the same time; 2 pF and 10 pF ran through (477 and 493 s) with the same figures.
-  Kept: a 10 pF bypass at the pin (a 16 MHz filter with the 1 kohm), in every
-  whole-circuit bench (benches/tx_bench.inc, cal_circuit.sp, ready_circuit.sp,
-  top8g.sp); the datasheet gives VREF's source as 1 kohm with 10 pF at the pin.
+  Kept at first: a 10 pF bypass at the pin in every whole-circuit bench; in the
+  next clean-clone CI run the startup deck then stopped at ss_cold (11.5 us, node
+  vref) and the top deck at ff_cold (4.46 us), both of which had run through
+  without it: the step failures move with any change of the circuit, so the pin
+  capacitance was taken out again. Kept: startup_late alone at XSPICE truncation
+  tolerance 1 (ngspice's own value with 'A' devices), which ran through at
+  ss_cold with the same figures in 1.8 x the time.
