@@ -18,8 +18,8 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 .param t_clk=4.3u t_rst=4.5u t_txen=4.5u
 .param t_stop=46u
 .include tx_bench.inc
-* the XSPICE truncation tolerance at ngspice's own 1 for this deck (tx_bench.inc
-* sets 7): at 7 the run at ss_cold stopped on a too-small time step at 40.7 us;
+* the XSPICE truncation tolerance at ngspice's own 1 for this deck (startup and
+* top set 7): at 7 the run at ss_cold stopped on a too-small time step at 40.7 us;
 * at 1 it runs through in ~1.8 x the time
 .option xtrtol=1
 * VDDA ends at 3.6 V (this definition follows the bench's own, and ngspice keeps

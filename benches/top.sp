@@ -17,6 +17,8 @@ Heltra whole circuit: reset, calibration, then PRBS7 at 5 Gb/s into 100 ohm and 
 .param vdd0={vdd} t_vdd=1p tr_vdd=1p vdda0={vdda} t_vdda=1p tr_vdda=1p vdda1={vdda} t_vdda2=3p tr_vdda2=1p
 .param t_clk=0.75u t_rst=1u t_txen=2u
 .include tx_bench.inc
+* XSPICE truncation tolerance 7 (benches/tx_bench.inc, simulator tolerances)
+.option xtrtol=7
 .include generated/din_5g.inc
 .csparam ui={ui} tdata={tdata} nwarm={nwarm} nprbs={nprbs} ntail={ntail} tstop={tstop}
 

@@ -32,8 +32,11 @@
 * default) in place of the project's 1e-4, and the XSPICE truncation tolerance
 * back at 7 (ngspice lowers it to 1 when 'A' devices are present). On the first
 * 2 us of calibration at tt this cut the run time from 150 s to ~100 s each; the
-* top bench's figures at both settings are in the README.
-.option reltol=1e-3 xtrtol=7
+* top bench's figures at both settings are in the README. The truncation
+* tolerance is set by each including deck (startup_late keeps 1: at 7 it stopped
+* at ss_cold on a too-small step; a later .option line in the deck did not
+* override one set here)
+.option reltol=1e-3
 * the extracted leg array's simulator option (why: benches/rshunt.inc)
 .include rshunt.inc
 .include ../analog/heltra_tx.sp
