@@ -449,9 +449,10 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
 - **startup_late stopped at ss_cold on a too-small time step (40.74 us, node
   vref).** Seen in a clean-clone CI run after the comparator and regulator changes
   (the extracted leg array); the same deck run alone stopped at the same time.
-  Cause: the VREF pin had no capacitance of its own in the whole-circuit benches
-  (the reference through 1 kohm into the amplifier's gate and the rhigh readiness
-  divider). Tried on that deck: XSPICE truncation tolerance 1 or reltol 2e-4 both
+  Cause, as far as was found: numerical, the whole-circuit decks run at reltol 1e-3
+  with the XSPICE truncation tolerance at 7 (benches/tx_bench.inc), where ngspice
+  sets 1 for 'A' devices; the stop names VREF, the reference through 1 kohm into the
+  amplifier's gate and the rhigh readiness divider. Tried on that deck: XSPICE truncation tolerance 1 or reltol 2e-4 both
   ran through but took 899 and 915 CPU s against ~500; 0.5 pF at the pin stopped at
   the same time; 2 pF and 10 pF ran through (477 and 493 s) with the same figures.
   Kept at first: a 10 pF bypass at the pin in every whole-circuit bench; in the
