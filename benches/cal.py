@@ -111,6 +111,8 @@ def figures(tran, dc, sweeps):
         out["best_code"].append(best)
     out["swing_vppd"] = [dc["diff_hi"] - dc["diff_lo"]]
     out["same_sample_uv"] = [worst * 1e6]
+    if "tran_reruns" in tran:
+        out["tran_reruns"] = [tran["tran_reruns"]]
     return out
 
 
@@ -183,6 +185,33 @@ def ngspice(folder, name, text):
     return out.read_text()
 
 
+# The calibration transients (here and in the readiness bench) integrate with the
+# trapezoidal rule damped toward backward Euler (xmu 0.4) at the XSPICE truncation
+# tolerance 7: at tt 68 s against 150 s with gear at ngspice's own 1 for 'A' devices,
+# the same codes, taps and CAL_DONE time at the four corners and eight mismatch
+# samples. One of those twelve runs stopped on a too-small time step, as runs of
+# these decks at other settings have (doc/failures.md); such a run is made once more
+# with these options taken out (gear, truncation tolerance 1), and the bench prints
+# how many were (tran_reruns).
+FAST_TRAN = "xtrtol=7 method=trap xmu=0.4"
+STEP_STOP = re.compile(r"[Tt]imestep too small")
+
+
+def transient(folder, name, text):
+    """ngspice(folder, name, text), made again without FAST_TRAN if it stopped on a
+    too-small time step: (output text, 0 or 1 reruns)."""
+    if FAST_TRAN not in text:
+        raise BadInput(f"the {name} deck does not set {FAST_TRAN}")
+    try:
+        return ngspice(folder, name, text), 0
+    except BadInput:
+        log = (folder / f"{name}_run.log").read_text(errors="replace")
+        if not STEP_STOP.search(log):
+            raise
+    (folder / f"{name}_run.log").rename(folder / f"{name}_stopped_run.log")
+    return ngspice(folder, name, text.replace(FAST_TRAN, "")), 1
+
+
 def decks(header, netlist):
     """(calibration deck, sweep deck with {code_p} {code_n} to fill) as text."""
     cells = parents()
@@ -210,7 +239,9 @@ def run(folder):
     link = folder / "heltra_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    tran = ngspice(folder, "cal_tran", tran_deck)
+    tran, reruns = transient(folder, "cal_tran", tran_deck)
+    tran += f"tran_reruns {reruns}\n"
+    (folder / "cal_tran.out").write_text(tran)
     facts, _ = parse(tran)
     for need in ("code_p", "code_n", "cal_done"):
         if need not in facts:

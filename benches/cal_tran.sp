@@ -16,11 +16,11 @@
 *                       0.45 us, the logic in reset (compared with the DC
 *                       run's first operating point: the same sample)
 * reltol 1e-3 in place of the project's 1e-4 (the same codes at tt and ff_cold in
-* 40 % less time); the truncation tolerance stays at the 1 that ngspice sets for
-* 'A' devices (at 7, as in benches/tx_bench.inc, or with reltol 5e-4, runs stopped
-* on "timestep too small" or Icarus time reversals: doc/failures.md). The sweep
-* run, which gives the impedances, keeps 1e-4.
-.option reltol=1e-3
+* 40 % less time); trapezoidal integration damped toward backward Euler (xmu 0.4)
+* at the XSPICE truncation tolerance 7 (cal.py, FAST_TRAN: why, and the rerun with
+* gear at 1 after a too-small time step). The sweep run, which gives the
+* impedances, keeps 1e-4 and gear.
+.option reltol=1e-3 xtrtol=7 method=trap xmu=0.4
 .model heltra_logic d_cosim simulation="ivlng" sim_args=["heltra_logic.vvp"] delay=200p
 
 .control

@@ -228,10 +228,12 @@ def run(folder):
     link = folder / "heltra_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    tran = cal.ngspice(folder, "ready_tran", deck(
+    tran, reruns = cal.transient(folder, "ready_tran", deck(
         "calibration released at the window's foot", header, netlist, quiet,
         params(f"{vdda_rel - SLOPE * T_RST:.6g}", f"{vdda_rel:.6g}")
         + f".csparam tstop={TSTOP:g}\n", "ready_tran.sp"))
+    tran += f"tran_reruns {reruns}\n"
+    (folder / "ready_tran.out").write_text(tran)
     facts, _ = cal.parse(tran)
     codes = {name: int(facts.get(name, 0)) for name in ("code_p", "code_n")}
     if any(c not in cal.CODES for c in codes.values()):
@@ -274,6 +276,8 @@ def figures(find, tran, dc):
            "vdda_release_v": [vdda_rel], "vdrv_release_v": [vdrv_rel]}
     for name in ("t_step1_us", "vdda_step1_v", "vdrv_step1_v", "t_done_us", "vdda_end_v", "q_up", "q_dn"):
         out[name] = [tran_facts[name]]
+    if "tran_reruns" in tran_facts:
+        out["tran_reruns"] = [tran_facts["tran_reruns"]]
     return out
 
 

@@ -18,10 +18,14 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 .param t_clk=4.3u t_rst=4.5u t_txen=4.5u
 .param t_stop=46u
 .include tx_bench.inc
-* the XSPICE truncation tolerance at ngspice's own 1 for this deck (startup and
-* top set 7): at 7 the run at ss_cold stopped on a too-small time step at 40.7 us;
-* at 1 it runs through in ~1.8 x the time
-.option xtrtol=1
+* XSPICE truncation tolerance 7 with trapezoidal integration damped toward
+* backward Euler (xmu 0.4), in this deck and benches/startup.sp: gear at 7 stopped
+* at ss_cold on a too-small time step at 40.7 us; gear at 1 ran through in ~3 x
+* the time; pure trapezoidal rang on OM, the comparator's floating NOR stack
+* node (8.6 V in this deck at ff_cold), which xmu 0.4 damps: the rating figures
+* within 1 mV of gear's here and 22 mV above them in startup at ss_cold
+* (doc/failures.md)
+.option xtrtol=7 method=trap xmu=0.4
 * VDDA ends at 3.6 V (this definition follows the bench's own, and ngspice keeps
 * a parameter's last definition)
 .param vdda_end=3.6

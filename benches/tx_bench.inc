@@ -33,9 +33,8 @@
 * back at 7 (ngspice lowers it to 1 when 'A' devices are present). On the first
 * 2 us of calibration at tt this cut the run time from 150 s to ~100 s each; the
 * top bench's figures at both settings are in the README. The truncation
-* tolerance is set by each including deck (startup_late keeps 1: at 7 it stopped
-* at ss_cold on a too-small step; a later .option line in the deck did not
-* override one set here)
+* tolerance and the integration method are set by each including deck (top: gear
+* at 7; the start-up decks: damped trapezoidal at 7, benches/startup_late.sp says why)
 .option reltol=1e-3
 * the extracted leg array's simulator option (why: benches/rshunt.inc)
 .include rshunt.inc

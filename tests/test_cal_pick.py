@@ -215,3 +215,66 @@ def test_a_failed_simulation_is_seen_in_its_log():
     for line in ("Note: Source stepping completed", "Note: Transient op finished successfully",
                  "Warning: Dynamic gmin stepping failed", "tran simulation interrupted"):
         assert not cal.TROUBLE.search(line + "\n"), line
+
+
+def fake_ngspice(logs):
+    """A stand-in for cal.ngspice: each call takes the next log text; a log holding
+    'Timestep too small' or 'Error' fails the run as cal.ngspice would."""
+    calls = []
+
+    def run(folder, name, text):
+        log = logs[len(calls)]
+        calls.append(text)
+        (folder / f"{name}_run.log").write_text(log)
+        if cal.TROUBLE.search(log):
+            raise cal.BadInput(f"ngspice {name} failed")
+        return "cal_done 1\n"
+    return run, calls
+
+
+DECK = f".option reltol=1e-3 {cal.FAST_TRAN}\ntran 1n 30u\n"
+
+
+def test_transient_runs_once_when_it_goes_through(tmp_path, monkeypatch):
+    run, calls = fake_ngspice(["done\n"])
+    monkeypatch.setattr(cal, "ngspice", run)
+    assert cal.transient(tmp_path, "cal_tran", DECK) == ("cal_done 1\n", 0)
+    assert calls == [DECK]
+
+
+def test_transient_reruns_without_the_fast_options_after_a_step_stop(tmp_path, monkeypatch):
+    run, calls = fake_ngspice(["doAnalyses: TRAN:  Timestep too small; time = 1.6e-06\n", "done\n"])
+    monkeypatch.setattr(cal, "ngspice", run)
+    assert cal.transient(tmp_path, "cal_tran", DECK) == ("cal_done 1\n", 1)
+    assert len(calls) == 2 and cal.FAST_TRAN in calls[0] and cal.FAST_TRAN not in calls[1]
+    assert "method=trap" not in calls[1] and ".option reltol=1e-3" in calls[1]
+    assert (tmp_path / "cal_tran_stopped_run.log").read_text().startswith("doAnalyses")
+
+
+def test_transient_does_not_rerun_other_failures(tmp_path, monkeypatch):
+    run, calls = fake_ngspice(["Error: no such vector\n", "done\n"])
+    monkeypatch.setattr(cal, "ngspice", run)
+    with pytest.raises(cal.BadInput):
+        cal.transient(tmp_path, "cal_tran", DECK)
+    assert len(calls) == 1
+
+
+def test_transient_fails_when_the_rerun_stops_too(tmp_path, monkeypatch):
+    stop = "doAnalyses: TRAN:  Timestep too small\n"
+    run, calls = fake_ngspice([stop, stop])
+    monkeypatch.setattr(cal, "ngspice", run)
+    with pytest.raises(cal.BadInput):
+        cal.transient(tmp_path, "cal_tran", DECK)
+    assert len(calls) == 2
+
+
+def test_transient_refuses_a_deck_without_the_fast_options(tmp_path, monkeypatch):
+    run, calls = fake_ngspice(["done\n"])
+    monkeypatch.setattr(cal, "ngspice", run)
+    with pytest.raises(cal.BadInput):
+        cal.transient(tmp_path, "cal_tran", ".option reltol=1e-3\n")
+    assert calls == []
+
+
+def test_the_calibration_deck_sets_the_fast_options():
+    assert cal.FAST_TRAN in (ROOT / "benches" / "cal_tran.sp").read_text()

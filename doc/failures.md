@@ -462,3 +462,35 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   capacitance was taken out again. Kept: startup_late alone at XSPICE truncation
   tolerance 1 (ngspice's own value with 'A' devices), which ran through at
   ss_cold with the same figures in 1.8 x the time.
+- **CI over its CPU budget: 229 CPU minutes (startup_late at gear and XSPICE
+  truncation tolerance 1).** Seen in the clean-clone CI run at 29d0081 (SIGNOFF
+  PASS, 2625 s wall): startup_late took 1200-1441 s a corner, the cal bench 2800 s
+  in its twelve runs (the calibration transient at tolerance 1, ~150 s each).
+  Cause: ngspice's `rusage` on startup_late at tt, 0-16 us: 88 % of the time in
+  device evaluation (~1,500 PSP transistors, 7.7 ms an iteration), ~17 timepoints
+  at each CAL_CLK edge (the step grows back by 2 x a point from the edge's
+  breakpoints), and tolerance 1 gave 2.9 x the iterations of 7 (406 against 140 CPU
+  s). Tried, on copies of the CI run's decks run 4-8 at a time on this machine
+  (CPU s):
+  gear at 7 with 40 Newton iterations a point: stopped at the same 40.74 us;
+  gear at 7 with gmin 1e-10: stopped at the same time; gear at 5 and gear at 7 with
+  reltol 5e-4: ended by hand before they finished, once the next result was in;
+  gear at 3: ran through at ss_cold in 884 s, no
+  faster than 1. Pure trapezoidal at 7: ran through at every corner in 375-436 s
+  (startup 170-179 s, against 269-332 s with gear) with the same codes, CAL_DONE
+  times and rail, but rang on OM, the comparator's NOR stack node, which floats
+  while both its PMOS are off: vhv_max 8.56 V in startup_late and 3.42 V in
+  startup at ff_cold, and lv gates at 1.047 V at ss_hot (gear: 3.08 V, 1.003 V).
+  Trapezoidal damped toward backward Euler (xmu 0.4) at 7: startup 153-163 s and
+  startup_late 321-388 s at the four corners, every run through, rating figures
+  within 2 mV of gear's except startup at ss_cold (3.055 against 3.033 V), codes
+  and CAL_DONE times the same; xmu 0.3 stopped at 9.9 us in startup at ff_cold.
+  The cal bench's calibration transient with it: 66-77 s against ~150, the same
+  codes, taps and CAL_DONE times in eleven of the twelve runs; the twelfth (mismatch
+  sample 3) stopped on a too-small step at 1.64 us. The top bench with it: 253-271
+  s against 293-339 s, not taken (a small gain against a new setting in the bench
+  of the eye rows). Kept: damped trapezoidal at 7 in startup, startup_late and the
+  cal and readiness benches' calibration transients; those two benches make a run
+  that stops on a too-small step once more at gear and tolerance 1 and print
+  tran_reruns (benches/cal.py, FAST_TRAN), as the step stops have come and gone
+  with every setting tried.
