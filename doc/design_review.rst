@@ -59,7 +59,8 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        across two terminals of every sg13_hv device and the largest VGS and VDS
        (benches/generated/ratings_check.inc, generated from the schematics): pass device
        within rating, with VDDA ending at 3.6 V at every corner (R5-1). The CI
-       run (README, Results), every corner: 3.01-3.08 V where measured (signoff sim, schematic array: startup 3.054 V at tt, 3.033 at ss_cold, 3.083 at ff_cold; startup_late 3.013-3.081 V); the rows met at every corner in the finished CI runs of this tree except startup_late at ss_cold, whose run stopped on a time step (README, Results); the first cut's 3.6 V was
+       run (README, Results), four corners: 3.05-3.08 V in startup and 3.01-3.08 V in
+       startup_late (limit 3.3 V); the first cut's 3.6 V was
        the comparator's XMND
    * - DR5 comparator hand-off breaks ratings
      - ff_cold: an lv gate sees VDDA; an hv gain device sees VDS 3.6 V
@@ -73,8 +74,8 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        first cut's lv stages on VDD put 1.35 V on lv gates at ff_cold (VDD itself
        is 1.32 V there), and its NMOS diode on CTL 3.6 V (doc/failures.md)
      - the CI run (README, Results), startup and startup_late at every corner:
-       largest lv gate voltage in the comparator 0.994-1.002 V (signoff sim, startup at tt, ss_cold and ff_cold) (limit 1.32 V), largest
-       voltage across two terminals of any sg13_hv device 3.01-3.08 V where measured (signoff sim, schematic array: startup 3.054 V at tt, 3.033 at ss_cold, 3.083 at ff_cold; startup_late 3.013-3.081 V); the rows met at every corner in the finished CI runs of this tree except startup_late at ss_cold, whose run stopped on a time step (README, Results); calibration
+       largest lv gate voltage in the comparator 0.991-0.999 V (limit 1.32 V), largest
+       voltage across two terminals of any sg13_hv device 3.01-3.08 V; calibration
        lands in each; comp bench at the crossings (doc/crossings.md); the cal rows
        at every corner and 8 mismatch seeds in the CI run
    * - DR6 a late auxiliary rail locks calibration at a range end
@@ -104,11 +105,14 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - low
      - only cal and top run the logic; top8g and psrr find codes by DC search;
        whole-circuit transients at reltol 1e-3; the bench clock starts just before
-       RST_N is released in the start-up benches
+       RST_N is released in the start-up benches; the start-up decks and the
+       calibration transients integrate with the trapezoidal rule damped toward
+       backward Euler (xmu 0.4) at the XSPICE truncation tolerance 7
      - README: CI wall and CPU time; the CI run (README, Results), with the
-       model bench, the flow and the planted faults: 25.1 and 27.7 min wall, 146.5 and 159.9 CPU minutes in the two finished runs of this tree (the CPU figure
-       open,
-       signoff/pending cal_runtime)
+       model bench, the flow and the planted faults: 22.4 min wall and 131.9 CPU
+       minutes (budgets 30 min and 150 CPU minutes), after the start-up decks and
+       the calibration transients moved to damped trapezoidal integration
+       (doc/failures.md)
    * - R2-1 readiness passes while VDRV is far below 0.87 V
      - slow VDDA ramp, RST_N released at VDDA 1.8 V: VDRV ~0.65 V, the pull-up is
        calibrated with weak gate drive to ~40 ohm
@@ -118,7 +122,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        the logic before the search
      - startup_late bench at every corner: VDDA held at 1.8 V at RST_N release,
        then 3.6 V; calibration lands with no CAL_ERR on the second readiness try,
-       40.2 us after release. With VDDA at 1.8 V the rail is at 0.70-0.72 V (startup_late, signoff sim, tt, ss_cold and ff_cold) (the
+       40.2 us after release. With VDDA at 1.8 V the rail is at 0.70-0.72 V (startup_late, the CI run, four corners) (the
        amplifier's output clamp of R5-1), and readiness fails as it should; the
        ready bench releases on a slow ramp at the window's foot at every corner
        (R5-2). Logic bench: a 1 ms VDRV ramp calibrates after 36 tries
@@ -189,7 +193,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        sim, each corner): pass gate 3.02-3.05 V; startup and startup_late at every
        corner with VDDA ending at 3.6 V (rows startup_hv_rating and
        startup_late_hv_rating), the CI run (README, Results): largest voltage
-       across two terminals of any sg13_hv device 3.01-3.08 V where measured (signoff sim, schematic array: startup 3.054 V at tt, 3.033 at ss_cold, 3.083 at ff_cold; startup_late 3.013-3.081 V); the rows met at every corner in the finished CI runs of this tree except startup_late at ss_cold, whose run stopped on a time step (README, Results); the crossings add tt and ss
+       across two terminals of any sg13_hv device 3.05-3.08 V in startup and 3.01-3.08 V in startup_late at the four corners; the crossings add tt and ss
        at VDDA 3.6 V and ss at VDD 1.32 V (doc/crossings.md, 0 items not met)
    * - R5-2 readiness can pass while the comparator is too slow (R3-1 confirmed)
      - comp bench at ss_cold with VDDA 2.0 V: a +-3 mV step after 100 mV the other
@@ -210,14 +214,14 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        the window's foot with 11 mV of margin, then VDDA on to the corner's level;
        rows ready_wrong_code (never a code more than one off the best at the final
        VDDA with CAL_DONE high; CAL_ERR allowed) and ready_on_ramp, at every corner
-       in the CI run (README, Results): wrong_code 0 and on_ramp 1 at every corner (also signoff sim at each corner: foot at VDDA 2.315 V at tt and 2.405 V at ss_cold, codes equal to the best codes). Comp bench at VDDA 1.8 V (ss_cold,
+       in the CI run (README, Results): wrong_code 0 and on_ramp 1 at every corner, the window's foot at VDDA 2.21-2.425 V, release at 2.32-2.555 V, codes equal to the best codes. Comp bench at VDDA 1.8 V (ss_cold,
        signoff sim): 74.2 ns after 100 mV the other way. The logic bench's case of
        a rail sagging under readiness B's load
    * - R5-3 TX_EN's rise steps the rail
      - regulator alone, tt, load from the bleed to 4.35 mA in one step (every group
        enabled on one CAL_CLK edge): VDRV falls from 0.871 to 0.751 V 2.3 ns later,
        back within 1 % after ~20 ns (~100 UI); TX_EN's fall overshoots to 0.984 V.
-       The top bench enables the legs 3 us before its data
+       The top bench's legs come on 0.35 us before its data
      - medium
      - not built yet: the electrical idle mode of the architecture's next section
        (the load held through idle), with a case that runs data across idle exit
@@ -248,7 +252,7 @@ Severity: *high* breaks a binding row of the specification or a device rating;
      - top bench's waveforms against a 5 Gb/s TX class table: eye width 0.749 UI
        at ss_cold and 0.723 UI at ss_hot against >= 0.75, from the 39-41 ps
        TXP/TXN skew
-     - medium (no row of the specification; a finding for the next issues)
+     - medium (no row of the specification; a finding for the retimed data path)
      - open: the retimed half-rate data path of the architecture's next section
        (signoff/pending outside_eye_width)
      - not covered yet

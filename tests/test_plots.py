@@ -66,3 +66,31 @@ def test_model_params_missing_and_garbled(tmp_path):
     (folder / "model_params.json").write_text("{not json")
     with pytest.raises(plots.BadInput):
         plots.model_params(tmp_path, "tt")
+
+
+def test_plot_eye_draws_the_worst_corner_from_a_known_wave(tmp_path):
+    """An NRZ wave of the bench's own stream with 20 ps linear edges: the eye is drawn
+    (a slip in the stream's import stopped this plot once)."""
+    import numpy as np
+    from heltra_py import prbs
+    ui, t0 = 200e-12, 1e-9
+    bits = prbs.stream()
+    edges_t, edges_v, level = [0.0], [-0.4], -0.4
+    for k, bit in enumerate(bits):
+        target = 0.4 if bit else -0.4
+        if target != level:
+            edges_t += [t0 + k * ui, t0 + k * ui + 20e-12]
+            edges_v += [level, target]
+            level = target
+    stop = t0 + (len(bits) + 1) * ui
+    t = np.arange(0, stop, 2e-12)
+    v = np.interp(t, edges_t + [stop], edges_v + [level])
+    spec = tmp_path / "spec"
+    (spec / "top" / "ss_hot").mkdir(parents=True)
+    write(spec / "values.csv", HEAD + "eye,tt,0.95,ratio,schematic\neye,ss_hot,0.90,ratio,schematic\n")
+    write(spec / "top" / "ss_hot" / "eye.info", f"ui={ui}\ntdata={t0}\nnwarm={prbs.WARMUP}\n"
+          f"nprbs={prbs.PERIOD}\nntail={prbs.TAIL_BITS}\n")
+    rows = "\n".join(f"{a:.6e} {b / 2:.6e} {-b / 2:.6e} 0.01" for a, b in zip(t, v))
+    write(spec / "top" / "ss_hot" / "eye.dat", "time txp txn ptot\n" + rows + "\n")
+    plots.plot_eye(spec, tmp_path)
+    assert (tmp_path / "eye_5g.png").stat().st_size > 1000

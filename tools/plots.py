@@ -33,7 +33,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import heltra  # noqa: E402
-from heltra_py import eye  # noqa: E402
+from heltra_py import eye, prbs  # noqa: E402
 from heltra_py import wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -103,7 +103,7 @@ def plot_eye(spec, out):
     waves = eye.read_waves(folder / "eye.dat")
     ui, t0 = info["ui"], info["tdata"]
     nwarm, nprbs = int(info["nwarm"]), int(info["nprbs"])
-    found = eye.measure(waves, info, eye.prbs.stream())
+    found = eye.measure(waves, info, prbs.stream())
     tau = found["sample_phase_ps"] * 1e-12
     # fold the measured period on 2 UI centred on the sampling instant
     t, v = waves["time"], waves["txp"] - waves["txn"]

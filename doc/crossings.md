@@ -24,6 +24,16 @@ Items not met or not run: 0.
 Runs made again:
 
 - cal at x_ss_bcs_cold: the run in sim/spec/cal/x_ss_bcs_cold is replaced by the later one in sim2/spec/cal/x_ss_bcs_cold
+- cal at ss_cold: the run in sim/spec/cal/ss_cold is replaced by the later one in sim3/spec/cal/ss_cold
+- cal at x_ff_hot_low: the run in sim/spec/cal/x_ff_hot_low is replaced by the later one in sim3/spec/cal/x_ff_hot_low
+- cal at x_ss_bcs_cold: the run in sim2/spec/cal/x_ss_bcs_cold is replaced by the later one in sim3/spec/cal/x_ss_bcs_cold
+- cal at x_ss_bcs_hot: the run in sim/spec/cal/x_ss_bcs_hot is replaced by the later one in sim3/spec/cal/x_ss_bcs_hot
+- cal at x_ff_wcs_cold: the run in sim/spec/cal/x_ff_wcs_cold is replaced by the later one in sim3/spec/cal/x_ff_wcs_cold
+- cal at x_ff_wcs_hot: the run in sim/spec/cal/x_ff_wcs_hot is replaced by the later one in sim3/spec/cal/x_ff_wcs_hot
+- cal at x_tt_vdda_hi: the run in sim/spec/cal/x_tt_vdda_hi is replaced by the later one in sim3/spec/cal/x_tt_vdda_hi
+- cal at x_ss_cold_vdda_hi: the run in sim/spec/cal/x_ss_cold_vdda_hi is replaced by the later one in sim3/spec/cal/x_ss_cold_vdda_hi
+- cal at x_ss_hot_vdda_hi: the run in sim/spec/cal/x_ss_hot_vdda_hi is replaced by the later one in sim3/spec/cal/x_ss_hot_vdda_hi
+- cal at x_ss_cold_vdd_hi: the run in sim/spec/cal/x_ss_cold_vdd_hi is replaced by the later one in sim3/spec/cal/x_ss_cold_vdd_hi
 
 | crossing | bench | figure | value | held to | met |
 |---|---|---|---|---|---|

@@ -493,4 +493,8 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   cal and readiness benches' calibration transients; those two benches make a run
   that stops on a too-small step once more at gear and tolerance 1 and print
   tran_reruns (benches/cal.py, FAST_TRAN), as the step stops have come and gone
-  with every setting tried.
+  with every setting tried. The clean-clone CI run at 185c6b9: SIGNOFF PASS in
+  1344 s wall and 131.9 CPU minutes (budgets 30 min and 150); two of its sixteen
+  calibration transients were made again with gear (cal mismatch sample 3, the
+  readiness bench at ff_cold, both as in the copies above: the stops repeat
+  exactly from run to run).
