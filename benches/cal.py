@@ -199,17 +199,21 @@ STEP_STOP = re.compile(r"[Tt]imestep too small")
 
 def transient(folder, name, text):
     """ngspice(folder, name, text), made again without FAST_TRAN if it stopped on a
-    too-small time step: (output text, 0 or 1 reruns)."""
+    too-small time step; its output text with a last line "tran_reruns 0" or "1",
+    written back to {name}.out."""
     if FAST_TRAN not in text:
         raise BadInput(f"the {name} deck does not set {FAST_TRAN}")
     try:
-        return ngspice(folder, name, text), 0
+        out, reruns = ngspice(folder, name, text), 0
     except BadInput:
         log = (folder / f"{name}_run.log").read_text(errors="replace")
         if not STEP_STOP.search(log):
             raise
-    (folder / f"{name}_run.log").rename(folder / f"{name}_stopped_run.log")
-    return ngspice(folder, name, text.replace(FAST_TRAN, "")), 1
+        (folder / f"{name}_run.log").rename(folder / f"{name}_stopped_run.log")
+        out, reruns = ngspice(folder, name, text.replace(FAST_TRAN, "")), 1
+    out += f"tran_reruns {reruns}\n"
+    (folder / f"{name}.out").write_text(out)
+    return out
 
 
 def decks(header, netlist):
@@ -239,9 +243,7 @@ def run(folder):
     link = folder / "heltra_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    tran, reruns = transient(folder, "cal_tran", tran_deck)
-    tran += f"tran_reruns {reruns}\n"
-    (folder / "cal_tran.out").write_text(tran)
+    tran = transient(folder, "cal_tran", tran_deck)
     facts, _ = parse(tran)
     for need in ("code_p", "code_n", "cal_done"):
         if need not in facts:

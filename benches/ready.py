@@ -228,12 +228,10 @@ def run(folder):
     link = folder / "heltra_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    tran, reruns = cal.transient(folder, "ready_tran", deck(
+    tran = cal.transient(folder, "ready_tran", deck(
         "calibration released at the window's foot", header, netlist, quiet,
         params(f"{vdda_rel - SLOPE * T_RST:.6g}", f"{vdda_rel:.6g}")
         + f".csparam tstop={TSTOP:g}\n", "ready_tran.sp"))
-    tran += f"tran_reruns {reruns}\n"
-    (folder / "ready_tran.out").write_text(tran)
     facts, _ = cal.parse(tran)
     codes = {name: int(facts.get(name, 0)) for name in ("code_p", "code_n")}
     if any(c not in cal.CODES for c in codes.values()):

@@ -238,14 +238,15 @@ DECK = f".option reltol=1e-3 {cal.FAST_TRAN}\ntran 1n 30u\n"
 def test_transient_runs_once_when_it_goes_through(tmp_path, monkeypatch):
     run, calls = fake_ngspice(["done\n"])
     monkeypatch.setattr(cal, "ngspice", run)
-    assert cal.transient(tmp_path, "cal_tran", DECK) == ("cal_done 1\n", 0)
+    assert cal.transient(tmp_path, "cal_tran", DECK) == "cal_done 1\ntran_reruns 0\n"
+    assert (tmp_path / "cal_tran.out").read_text() == "cal_done 1\ntran_reruns 0\n"
     assert calls == [DECK]
 
 
 def test_transient_reruns_without_the_fast_options_after_a_step_stop(tmp_path, monkeypatch):
     run, calls = fake_ngspice(["doAnalyses: TRAN:  Timestep too small; time = 1.6e-06\n", "done\n"])
     monkeypatch.setattr(cal, "ngspice", run)
-    assert cal.transient(tmp_path, "cal_tran", DECK) == ("cal_done 1\n", 1)
+    assert cal.transient(tmp_path, "cal_tran", DECK) == "cal_done 1\ntran_reruns 1\n"
     assert len(calls) == 2 and cal.FAST_TRAN in calls[0] and cal.FAST_TRAN not in calls[1]
     assert "method=trap" not in calls[1] and ".option reltol=1e-3" in calls[1]
     assert (tmp_path / "cal_tran_stopped_run.log").read_text().startswith("doAnalyses")
