@@ -16,12 +16,14 @@
 *   vdrv_step1_v        the rail 0.3 us later, under PD_A's first trial (-1: never)
 *   vdda_end_v          VDDA at the end
 .model heltra_logic d_cosim simulation="ivlng" sim_args=["heltra_logic.vvp"] delay=200p
-* reltol 2e-4 (a third of the run time of reltol 1e-4; at 1e-3 this deck stopped
-* at tt with "timestep too small" on VREF at a select change, gear at the XSPICE
-* truncation tolerance 7); trapezoidal integration damped toward backward Euler
-* (xmu 0.4) at truncation tolerance 7, with the rerun after a too-small time step
-* of benches/cal.py (FAST_TRAN)
-.option reltol=2e-4 xtrtol=7 method=trap xmu=0.4
+* reltol 1e-3, as the other calibration transients, with trapezoidal integration
+* damped toward backward Euler (xmu 0.4) at the XSPICE truncation tolerance 7 and
+* the rerun after a too-small time step of benches/cal.py (FAST_TRAN): at reltol
+* 2e-4 the run at ff_cold stopped on a too-small step at 13.2 us (node vref) and
+* its gear rerun took 514 s; at 1e-3 every corner ran through in 120-135 s with
+* the codes of 2e-4. (Gear at reltol 1e-3 had stopped at tt on VREF at a select
+* change.)
+.option reltol=1e-3 xtrtol=7 method=trap xmu=0.4
 BSTOP stp 0 V=(v(lenp0) > 0.6) && (time > {t_end}) ? 1 : 0
 
 .control

@@ -498,3 +498,10 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   calibration transients were made again with gear (cal mismatch sample 3, the
   readiness bench at ff_cold, both as in the copies above: the stops repeat
   exactly from run to run).
+- **Readiness bench at ff_cold: its calibration transient stopped on a too-small
+  step (13.18 us, node vref) at reltol 2e-4 with damped trapezoidal integration.**
+  Seen in both clean-clone CI runs of 185c6b9 and 68cf83b; the gear rerun ran
+  through but took 514 s and ended the spec check last. Tried at ff_cold: xmu 0.45
+  stopped too; xmu 0.35 ran through in 189 s; reltol 5e-4 in 134 s; reltol 1e-3 in
+  122 s. Kept: reltol 1e-3 (the other calibration transients' value), which ran
+  through at all four corners in 120-135 s with the same codes and CAL_DONE times.
