@@ -505,3 +505,5 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   stopped too; xmu 0.35 ran through in 189 s; reltol 5e-4 in 134 s; reltol 1e-3 in
   122 s. Kept: reltol 1e-3 (the other calibration transients' value), which ran
   through at all four corners in 120-135 s with the same codes and CAL_DONE times.
+  The clean-clone CI run at 013b4e5 then: SIGNOFF PASS, 1423 s wall and 143.1 CPU
+  minutes, the readiness bench 123-136 s a corner with no rerun.
