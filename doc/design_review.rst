@@ -110,8 +110,9 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        backward Euler (xmu 0.4) at the XSPICE truncation tolerance 7
      - README: CI wall and CPU time; the CI run (README, Results), with the
        model bench, the flow and the planted faults: 23.7 min wall and 143.1 CPU
-       minutes (budgets 30 min and 150 CPU minutes; 131.9 and 180.1 CPU minutes in
-       two other runs of nearly the same tree, README), after the start-up decks and
+       minutes (budgets 30 min and 150 CPU minutes; 131.9, 180.1 and 170.1 CPU
+       minutes in three other runs of nearly the same tree, README: the CPU budget
+       open, signoff/pending ci_time), after the start-up decks and
        the calibration transients moved to damped trapezoidal integration
        (doc/failures.md)
    * - R2-1 readiness passes while VDRV is far below 0.87 V

@@ -507,3 +507,11 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   through at all four corners in 120-135 s with the same codes and CAL_DONE times.
   The clean-clone CI run at 013b4e5 then: SIGNOFF PASS, 1423 s wall and 143.1 CPU
   minutes, the readiness bench 123-136 s a corner with no rerun.
+- **CI CPU budget met in two of four runs of nearly the same tree (open).** Seen:
+  131.9, 180.1, 143.1 and 170.1 CPU minutes at 185c6b9, 68cf83b, 013b4e5 and
+  90b15f4 (the last changed documents only), against 150. Cause, as far as was
+  read: the same benches' run times move by 15-25 % between runs on this machine
+  (top and flow, unchanged, too), more than the margin; not mended here. The next
+  cut would be in the calibration transients and the start-up decks, the largest
+  users (ci_time in signoff/pending).
+
