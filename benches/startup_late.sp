@@ -7,11 +7,11 @@ Heltra start-up: VDD first, RST_N released while VDDA is still low, then VDDA
 * rail (0.71-0.72 V at tt and ss_cold, vdrv_hold_v), so readiness fails and the
 * search waits (a try every 256 CAL_CLK cycles, ~27 us); the window in which
 * readiness can pass on a slow ramp is benches/ready.py's. VDDA then rises to
-* 3.6 V, the top of its range, at every corner (the device ratings hold at VDDA
-* 3.6 V in any rail order: the architecture, Device ratings), over 5 us from
-* 18 us, and the next try, at ~32 us, must calibrate at VDDA 3.6 V with no
-* CAL_ERR. (An unpowered comparator at release, the other late-VDDA case, is the
-* logic bench's stuck comparator.)
+* 3.6 V, the top of its range, at every corner, over 5 us from 18 us (the supply
+* ramps for which the device ratings are shown: benches/startup.sp), and the next
+* try, at ~32 us, must calibrate at VDDA 3.6 V with no CAL_ERR. (An unpowered
+* comparator at release, the other late-VDDA case, is the logic bench's stuck
+* comparator.)
 * Figures as in benches/startup.sp, plus vdrv_hold_v, the rail while VDDA holds
 * at 1.8 V.
 .param vdd0=0 t_vdd=0.5u tr_vdd=3u vdda0=0 t_vdda=0.5u tr_vdda=3u vdda1=1.8 t_vdda2=18u tr_vdda2=5u

@@ -195,8 +195,12 @@ Severity: *high* breaks a binding row of the specification or a device rating;
        sim, each corner): pass gate 3.02-3.05 V; startup and startup_late at every
        corner with VDDA ending at 3.6 V (rows startup_hv_rating and
        startup_late_hv_rating), the CI run (README, Results): largest voltage
-       across two terminals of any sg13_hv device 3.05-3.08 V in startup and 3.01-3.08 V in startup_late at the four corners; the crossings add tt and ss
-       at VDDA 3.6 V and ss at VDD 1.32 V (doc/crossings.md, 0 items not met)
+       across two terminals of any sg13_hv device 3.05-3.08 V in startup and
+       3.01-3.08 V in startup_late at the four corners; the crossings add tt and ss
+       at VDDA 3.6 V and ss at VDD 1.32 V (doc/crossings.md, 0 items not met).
+       Within rating for the benches' ramps only, each supply over 3 us, VDDA
+       first or VDD first; a VDDA ramped to 3.6 V in 1 us or faster takes an
+       sg13_hv device of the error amplifier briefly above 3.3 V
    * - R5-2 readiness can pass while the comparator is too slow (R3-1 confirmed)
      - comp bench at ss_cold with VDDA 2.0 V: a +-3 mV step after 100 mV the other
        way takes 228-260 ns against the 200 ns sample (tail 6.4 uA); readiness B was

@@ -15,7 +15,8 @@ schematic. The Python model (model/heltra.py) agrees with the transistors' eye w
 model and its reset test, and goes through the kit's stock OpenROAD flow with no
 violation and positive slack at both corners; four planted faults are caught. Since
 the last release: the regulator's pass gate stays within the hv rating at VDDA 3.6 V
-(its amplifier's output clamp), the start-up benches take VDDA to 3.6 V at every
+(its amplifier's output clamp; for supplies ramped over 3 us, as the datasheet's
+Operating conditions and device ratings say), the start-up benches take VDDA to 3.6 V at every
 corner, the comparator keeps its speed at low VDDA and readiness is decided with the
 replica loaded, and a readiness-window bench releases RST_N on a slow VDDA ramp at
 every corner (design review R5-1, R5-2). The datasheet is

@@ -41,7 +41,7 @@ subcircuit or module a file under analog/ and rtl/.
 | IBIAS | in | 10 uA sunk | bias current, pulled from a diode-connected sg13_hv PMOS on VDDA; mirrored to the amplifier and comparator |
 | VDRV | out | 0.87 V | the driver rail, brought out for the reference resistor and for observation; no external load |
 | RREF | analog | ~0.22 V | 150 ohm, 0.1 %, between VDRV and RREF (off chip) |
-| DIN | in | VDD CMOS | serial NRZ data, 5 Gb/s |
+| DIN | in | VDD CMOS | serial NRZ data, 5 Gb/s. Every figure here was made with DIN driven by an inverter of kit devices (sg13_lv, NMOS 4 um and PMOS 8 um at L 0.13 um, two fingers each) on a supply that follows VDD, fed by 30 ps source edges, so that DIN's edges are short and each bit keeps its full width. A weaker or unbalanced driver is outside what was run: DIN from a kit sg13g2_buf_4 fed by an sg13g2_buf_2, both on VDD, closes the 5 Gb/s eye at ss (bit errors) |
 | TXP, TXN | out | 0.22 / 0.65 V levels | line outputs: 50 ohm each, 100 ohm differential load |
 | CAL_CLK | in | VDD CMOS | calibration clock, 1-10 MHz; it must keep running while TX_EN is used (TX_EN's synchroniser and the leg-enable registers run on it) |
 | RST_N | in | VDD CMOS | reset, active low; calibration starts when it is released; a new pulse recalibrates |
@@ -61,14 +61,21 @@ subcircuit or module a file under analog/ and rtl/.
 | IBIAS | | 10 | | uA |
 | CAL_CLK (must keep running while TX_EN is used) | 1 | 10 | 10 | MHz |
 | load | | 100 ohm differential, 0.5 pF per pad | | |
+| DIN driver (every figure here) | | 4/8 um kit-device inverter on VDD, fed by 30 ps edges; a weaker one is outside what was run (Pins, DIN) | | |
 
 Device ratings, as the kit gives them: sg13_lv devices 1.2 V nominal (no lv gate
 above VDD); sg13_hv devices 3.3 V across any two terminals (VGS rated at 3.3 V only
 for L >= 0.6 um on the pass device). The start-up benches print the largest voltage
 across any two terminals of every sg13_hv device and the largest lv gate voltage in
 the comparator, in both rail orders and with a late VDDA, at every corner (project
-rows startup_* and startup_late_* in the table below). signoff does not judge device
-ratings.
+rows startup_* and startup_late_* in the table below). These rows hold for the
+supply ramps that the start-up benches use, each supply from 0 V over 3 us, with
+VREF at 0.87 V through its 1 kohm from the start: VDDA first to 3.6 V, then VDD
+(startup); or VDD first, with VDDA to 1.8 V alongside it and later on to 3.6 V
+over 5 us (startup_late). A VDDA ramped to 3.6 V in 1 us or faster, first or
+together with the other supplies, takes an sg13_hv device of the error amplifier
+(its output PMOS, from VDDA to the pass gate) briefly above 3.3 V; such ramps are
+outside the ratings shown here. signoff does not judge device ratings.
 
 ## Electrical characteristics
 

@@ -515,3 +515,21 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   cut would be in the calibration transients and the start-up decks, the largest
   users (ci_time in signoff/pending).
 
+- **Two datasheet statements claimed more than the runs behind them (documents
+  only; no row missed).** DIN's pin entry named no drive, while every eye figure was
+  made with DIN from a 4/8 um kit-device inverter on a supply that follows VDD, fed
+  by 30 ps source edges. Driven instead from the kit's sg13g2_buf_4 fed by
+  sg13g2_buf_2, DIN's edges are slower and its high bits shorter; at ss the
+  splitter narrows such a bit further and the predriver drops it, so the eye closes
+  with bit errors. The ratings paragraph, the start-up bench's opening comment and
+  R5-1 said that the hv ratings hold at VDDA 3.6 V in any rail order, while the
+  start-up benches ramp each supply over 3 us; with VDDA ramped to 3.6 V in 1 us or
+  less, first or together with the other supplies, the error amplifier's output
+  PMOS (and, with every supply ramped together at ff, a comparator device) goes
+  briefly above 3.3 V. These cases come from runs outside the project's benches;
+  no project bench holds them, and none was rerun for this change. Fix: the
+  datasheet's pin and operating-conditions tables name the DIN drive of the runs
+  and the standard-cell drive that fails; the ratings paragraph, the start-up
+  benches' comments, the README and R5-1 name the 3 us ramps and the fast-VDDA
+  case. The circuit is unchanged: no row of the specification sets a DIN drive or
+  a supply ramp.
