@@ -41,7 +41,7 @@ subcircuit or module a file under analog/ and rtl/.
 | IBIAS | in | 10 uA sunk | bias current, pulled from a diode-connected sg13_hv PMOS on VDDA; mirrored to the amplifier and comparator |
 | VDRV | out | 0.87 V | the driver rail, brought out for the reference resistor and for observation; no external load |
 | RREF | analog | ~0.22 V | 150 ohm, 0.1 %, between VDRV and RREF (off chip) |
-| DIN | in | VDD CMOS | serial NRZ data, 5 Gb/s. Every figure here was made with DIN driven by an inverter of kit devices (sg13_lv, NMOS 4 um and PMOS 8 um at L 0.13 um, two fingers each) on a supply that follows VDD, fed by 30 ps source edges, so that DIN's edges are short and each bit keeps its full width. A weaker or unbalanced driver is outside what was run: DIN from a kit sg13g2_buf_4 fed by an sg13g2_buf_2, both on VDD, closes the 5 Gb/s eye at ss (bit errors) |
+| DIN | in | VDD CMOS | serial NRZ data, 5 Gb/s. The eye, bit-error and power figures here (top and top8g benches, the model bench's eye run) were made with DIN driven by an inverter of kit devices (sg13_lv, NMOS 4 um and PMOS 8 um at L 0.13 um, two fingers each) on a supply that follows VDD, fed by 30 ps source edges, so that DIN's edges are short and each bit keeps its full width (the drv bench's rows drive DIN from a 3/6 um kit-device inverter through 100 ohm, fed by 20 ps edges). A weaker or unbalanced driver is outside what was run: DIN from a kit sg13g2_buf_4 fed by an sg13g2_buf_2, both on VDD, closes the 5 Gb/s eye at ss (bit errors) |
 | TXP, TXN | out | 0.22 / 0.65 V levels | line outputs: 50 ohm each, 100 ohm differential load |
 | CAL_CLK | in | VDD CMOS | calibration clock, 1-10 MHz; it must keep running while TX_EN is used (TX_EN's synchroniser and the leg-enable registers run on it) |
 | RST_N | in | VDD CMOS | reset, active low; calibration starts when it is released; a new pulse recalibrates |
@@ -61,7 +61,7 @@ subcircuit or module a file under analog/ and rtl/.
 | IBIAS | | 10 | | uA |
 | CAL_CLK (must keep running while TX_EN is used) | 1 | 10 | 10 | MHz |
 | load | | 100 ohm differential, 0.5 pF per pad | | |
-| DIN driver (every figure here) | | 4/8 um kit-device inverter on VDD, fed by 30 ps edges; a weaker one is outside what was run (Pins, DIN) | | |
+| DIN driver (eye, bit-error and power figures) | | 4/8 um kit-device inverter on VDD, fed by 30 ps edges; a weaker one is outside what was run (Pins, DIN) | | |
 
 Device ratings, as the kit gives them: sg13_lv devices 1.2 V nominal (no lv gate
 above VDD); sg13_hv devices 3.3 V across any two terminals (VGS rated at 3.3 V only
