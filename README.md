@@ -6,7 +6,7 @@ into 100 ohm from a 0.87 V driver rail made by an sg13_hv source-follower regula
 calibrated at start-up by a replica leg, a continuous-time comparator and a
 SystemVerilog search.
 
-**State: the whole specification built; SIGNOFF PASS in the CI run at 013b4e5 (Results); the CI CPU budget met in two of four runs.** The whole circuit on transistors
+**State: the whole specification built; SIGNOFF PASS in the CI run at 013b4e5 (Results); the CI CPU budget met in two of five runs.** The whole circuit on transistors
 calibrates itself and sends PRBS7 at 5 Gb/s with no bit error at all four corners,
 with the leg array extracted from its layout (layout/leg_array.py, signed off as a
 block by signoff/leg_array.toml) on both outputs and every other block from its
@@ -133,8 +133,11 @@ bench code only; there the readiness bench's run at ff_cold also stopped on a
 too-small step and its gear rerun took 514 s, and the benches that neither commit
 changed, top and flow, took 15-25 % longer a run than in the run at 013b4e5). A fourth run, at
 90b15f4 (documents only changed since 013b4e5), took 1649 s and 170.1 CPU minutes:
-SIGNOFF PASS, the CPU budget missed. The CPU budget is therefore met in two of four
-runs and stays open (signoff/pending ci_time). The run at
+SIGNOFF PASS, the CPU budget missed. A fifth, at 7eacb21 (documents and bench
+comments only changed since 013b4e5; a clean clone with no locked-limit folder beside
+it, so signoff's lock comparison printed N/A), took 1764 s wall, 10883 s user and 79 s
+sys (182.7 CPU minutes): SIGNOFF PASS, the CPU budget missed. The CPU budget is
+therefore met in two of five runs and stays open (signoff/pending ci_time). The run at
 29d0081 took 2625 s and 229 CPU minutes with gear integration in the start-up decks
 and the calibration transients (doc/failures.md, the attempts).
 

@@ -507,14 +507,14 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   through at all four corners in 120-135 s with the same codes and CAL_DONE times.
   The clean-clone CI run at 013b4e5 then: SIGNOFF PASS, 1423 s wall and 143.1 CPU
   minutes, the readiness bench 123-136 s a corner with no rerun.
-- **CI CPU budget met in two of four runs of nearly the same tree (open).** Seen:
-  131.9, 180.1, 143.1 and 170.1 CPU minutes at 185c6b9, 68cf83b, 013b4e5 and
-  90b15f4 (the last changed documents only), against 150. Cause, as far as was
+- **CI CPU budget met in two of five runs of nearly the same tree (open).** Seen:
+  131.9, 180.1, 143.1, 170.1 and 182.7 CPU minutes at 185c6b9, 68cf83b, 013b4e5,
+  90b15f4 and 7eacb21 (the last two changed documents and comments only), against
+  150. Cause, as far as was
   read: the same benches' run times move by 15-25 % between runs on this machine
   (top and flow, unchanged, too), more than the margin; not mended here. The next
   cut would be in the calibration transients and the start-up decks, the largest
   users (ci_time in signoff/pending).
-
 - **Two datasheet statements claimed more than the runs behind them (documents
   only; no row missed).** DIN's pin entry named no drive, while every eye figure was
   made with DIN from a 4/8 um kit-device inverter on a supply that follows VDD, fed
@@ -525,7 +525,7 @@ Each failure met while building, its cause and its fix (or "open" with the reaso
   R5-1 said that the hv ratings hold at VDDA 3.6 V in any rail order, while the
   start-up benches ramp each supply over 3 us; with VDDA ramped to 3.6 V in 1 us or
   less, first or together with the other supplies, the error amplifier's output
-  PMOS (and, with every supply ramped together at ff, a comparator device) goes
+  PMOS (and, with every supply ramped together at ff_cold, a comparator device) goes
   briefly above 3.3 V. These cases come from runs outside the project's benches;
   no project bench holds them, and none was rerun for this change. Fix: the
   datasheet's pin and operating-conditions tables name the DIN drive of the runs
